@@ -1,0 +1,66 @@
+* leakage: input current of the ring's well with the ring running
+.include $ROOT/netlist/core.spice
+
+.param window=250n
+.csparam npoints=3
+.csparam window={window}
+.csparam vmid={vref/2}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+vring vring 0 {vref}
+
+* INPUT
+* Both ends of the range and mid-scale, one window each.
+vin vin_src 0 pwl(0 0.55 250n 0.55 250.1n 0.825 500n 0.825 500.1n 1.1)
+rin vin_src well 50k
+
+* SAMPLE CLOCK
+vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
+rclk clk_src clk_in 1k
+xclk clk clk_in vddd 0 sg13g2_inv_1
+
+xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
+
+.ic v(xcore.p0)=0 v(xcore.p1)={vref} v(xcore.p2)=0
+* The step is held to 20 ps because the well's kickback charge is not integrated exactly. With
+* 200 ps steps the error alone reads 1.4 nA at tt and 85 C, and with 20 ps it falls to about 30 pA.
+.option method=gear reltol=1e-4 abstol=1e-14
+
+.control
+set num_threads=1
+save v(xcore.p0) i(vin)
+tran 20p 750n
+
+* MEAN CURRENT PER WINDOW
+* The mean is taken over ten whole ring periods, so the well's kickback current cancels.
+let current = vector(npoints)
+let missing = 0
+let k = 0
+while k < npoints
+  let tstart = k * window + 40n
+  let tstop = (k + 1) * window
+  let ta = 0
+  let tb = 0
+  meas tran ta when v(xcore.p0)=$&vmid rise=1 td=$&tstart
+  meas tran tb when v(xcore.p0)=$&vmid rise=11 td=$&tstart
+  if tb > ta & tb < tstop
+    meas tran iin avg i(vin) from=$&ta to=$&tb
+    let current[k] = abs(iin)
+  else
+    let missing = missing + 1
+  end
+  let k = k + 1
+end
+
+if missing > 0
+  echo "ring stopped in $&missing windows"
+else
+  let input_max_na = vecmax(current) * 1e9
+  let input_lo_na = current[0] * 1e9
+  let input_hi_na = current[npoints - 1] * 1e9
+  print input_max_na input_lo_na input_hi_na
+end
+.endc
+.end

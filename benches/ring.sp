@@ -1,0 +1,77 @@
+* ring: tuning curve of the loaded ring over the input range
+.include $ROOT/netlist/core.spice
+
+.param window=250n
+.csparam npoints=12
+.csparam window={window}
+.csparam vmid={vref/2}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+vring vring 0 {vref}
+
+* INPUT
+* Twelve equal steps from 0.55 to 1.1 V, each held for one window.
+vin vin_src 0 pwl(0 0.55 250n 0.55 250.1n 0.6 500n 0.6 500.1n 0.65 750n 0.65 750.1n 0.7 1000n 0.7
++ 1000.1n 0.75 1250n 0.75 1250.1n 0.8 1500n 0.8 1500.1n 0.85 1750n 0.85 1750.1n 0.9 2000n 0.9
++ 2000.1n 0.95 2250n 0.95 2250.1n 1.0 2500n 1.0 2500.1n 1.05 2750n 1.05 2750.1n 1.1)
+rin vin_src well 50k
+
+* SAMPLE CLOCK
+vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
+rclk clk_src clk_in 1k
+xclk clk clk_in vddd 0 sg13g2_inv_1
+
+xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
+
+.ic v(xcore.p0)=0 v(xcore.p1)={vref} v(xcore.p2)=0
+* abstol 1e-14: the well diode's inner node is nearly floating and stops gear at 1e-12 when cold.
+.option method=gear reltol=1e-3 abstol=1e-14
+
+.control
+set num_threads=1
+save v(xcore.p0)
+tran 200p 3000n
+
+* FREQUENCY PER WINDOW
+* Ten periods from 60 ns into each window: the well settles in about 5 ns.
+let freq = vector(npoints)
+let missing = 0
+let k = 0
+while k < npoints
+  let tstart = k * window + 60n
+  let ta = 0
+  let tb = 0
+  meas tran ta when v(xcore.p0)=$&vmid rise=1 td=$&tstart
+  meas tran tb when v(xcore.p0)=$&vmid rise=11 td=$&tstart
+  let tstop = (k + 1) * window
+  if tb > ta & tb < tstop
+    let freq[k] = 10 / (tb - ta)
+  else
+    let freq[k] = 0
+    let missing = missing + 1
+  end
+  let k = k + 1
+end
+
+let span_ratio = freq[npoints - 1] / freq[0]
+let monotonic = 1
+let k = 1
+while k < npoints
+  if freq[k] >= freq[k - 1]
+    let monotonic = 0
+  end
+  let k = k + 1
+end
+let f_lo_mhz = freq[0] / 1e6
+let f_hi_mhz = freq[npoints - 1] / 1e6
+let slope_hi_mhz_per_v = (freq[npoints - 2] - freq[npoints - 1]) / 0.05 / 1e6
+* A window without ten periods leaves the figures unprinted, so the rows fail.
+if missing > 0
+  echo "ring stopped in $&missing windows"
+else
+  print f_lo_mhz f_hi_mhz slope_hi_mhz_per_v span_ratio monotonic
+end
+.endc
+.end

@@ -1,0 +1,130 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {StrongARM latch: evaluates while clk is high, all four internal nodes precharged to vdd while clk is low} -560 -560 0 0 0.3 0.3 {}
+T {NAND SR latch holds q and qb through the precharge half of the period} -560 -530 0 0 0.3 0.3 {}
+T {inputs arrive at full vdd swing, so one input device is off at a clean sample and no offset budget applies} -560 -500 0 0 0.3 0.3 {}
+C {iopin.sym} -800 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -800 -270 0 0 {name=p2 lab=vss}
+C {ipin.sym} -800 -230 0 0 {name=p3 lab=clk}
+C {ipin.sym} -800 -200 0 0 {name=p4 lab=inp}
+C {ipin.sym} -800 -170 0 0 {name=p5 lab=inn}
+C {opin.sym} -700 -300 0 0 {name=p6 lab=q}
+C {opin.sym} -700 -270 0 0 {name=p7 lab=qb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 300 0 0 {name=l1 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 20 270 0 0 {name=l2 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 330 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {tail 0.3u: clean decision within 0.3 ns at ss, light load on the inv_1 clock} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 150 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 150 0 0 {name=l5 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -180 120 0 0 {name=l6 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} -180 180 0 0 {name=l7 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -180 150 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 150 0 0 {name=l9 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 220 120 0 0 {name=l10 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 220 180 0 0 {name=l11 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 150 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {input pair 0.3u: small load on the level shifter, same on both inputs} 240 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 0 0 0 {name=l13 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} -180 -30 0 0 {name=l14 sig_type=std_logic lab=set_b}
+C {lab_pin.sym} -180 30 0 0 {name=l15 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} -180 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 0 0 0 {name=l17 sig_type=std_logic lab=set_b}
+C {lab_pin.sym} 220 -30 0 0 {name=l18 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 220 30 0 0 {name=l19 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 220 0 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -150 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 -150 0 0 {name=l21 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} -180 -180 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 -120 0 0 {name=l23 sig_type=std_logic lab=set_b}
+C {lab_pin.sym} -180 -150 0 0 {name=l24 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -150 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -150 0 0 {name=l25 sig_type=std_logic lab=set_b}
+C {lab_pin.sym} 220 -180 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -120 0 0 {name=l27 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 220 -150 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {latch 0.5u both types: regeneration at ss, -20 C, 1.08 V, where the latch common mode sits near both thresholds} 240 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -420 -300 0 0 {name=l29 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -380 -330 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -380 -270 0 0 {name=l31 sig_type=std_logic lab=set_b}
+C {lab_pin.sym} -380 -300 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -300 0 0 {name=l33 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 420 -330 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 -270 0 0 {name=l35 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 420 -300 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 100 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -420 100 0 0 {name=l37 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -380 70 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -380 130 0 0 {name=l39 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} -380 100 0 0 {name=l40 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 100 0 0 {name=l41 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 420 70 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 130 0 0 {name=l43 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 420 100 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {precharge minimum size: 50 ns of low clk is ample} -470 160 0 0 0.2 0.2 {}
+T {mid_p and mid_n are precharged too, so no charge left from the last decision reaches the next one} -470 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -300 0 0 {name=l45 sig_type=std_logic lab=set_b}
+C {lab_pin.sym} 820 -330 0 0 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -270 0 0 {name=l47 sig_type=std_logic lab=q}
+C {lab_pin.sym} 820 -300 0 0 {name=l48 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -300 0 0 {name=l49 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1020 -330 0 0 {name=l50 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 -270 0 0 {name=l51 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1020 -300 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -150 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -150 0 0 {name=l53 sig_type=std_logic lab=set_b}
+C {lab_pin.sym} 820 -180 0 0 {name=l54 sig_type=std_logic lab=q}
+C {lab_pin.sym} 820 -120 0 0 {name=l55 sig_type=std_logic lab=stack_q}
+C {lab_pin.sym} 820 -150 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 0 0 0 {name=l57 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 820 -30 0 0 {name=l58 sig_type=std_logic lab=stack_q}
+C {lab_pin.sym} 820 30 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 0 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {q = NAND(set_b, qb)} 780 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -300 0 0 {name=l61 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 1320 -330 0 0 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 -270 0 0 {name=l63 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1320 -300 0 0 {name=l64 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 -300 0 0 {name=l65 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1520 -330 0 0 {name=l66 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 -270 0 0 {name=l67 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1520 -300 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -150 0 0 {name=l69 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 1320 -180 0 0 {name=l70 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1320 -120 0 0 {name=l71 sig_type=std_logic lab=stack_qb}
+C {lab_pin.sym} 1320 -150 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 0 0 0 {name=l73 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1320 -30 0 0 {name=l74 sig_type=std_logic lab=stack_qb}
+C {lab_pin.sym} 1320 30 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 0 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {qb = NAND(reset_b, q)} 1280 60 0 0 0.2 0.2 {}
+T {NAND sizes: stacked NMOS at 0.3u against a single 0.15u PMOS keeps the trip point near vdd/2, enough to drive one logic input} 780 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=MB1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 300 0 0 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 270 0 0 {name=l78 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} -180 330 0 0 {name=l79 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -180 300 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MB2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 300 0 0 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 270 0 0 {name=l82 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 220 330 0 0 {name=l83 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 300 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {weak bypass, 0.15u/0.5u, about a seventh of an input device: an input that flips during evaluation would otherwise strand its side of the latch with no path to the tail and hold both outputs near 0.6 V for several ns at ss} -560 380 0 0 0.2 0.2 {}

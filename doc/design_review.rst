@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was read against the specification before any design work, and the findings below are
+the faults that were shown with a failing case. A second reading of the plan added the cases
+S1 and S2. Each row names the run that now covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A rail-dominant regulator with 2 pF on vring crosses near 33 to 40 MHz with 12 to 16
+       degrees of margin.
+     - serious
+     - The pass gate is the dominant pole: a 0.73 pF cap_cmim Miller capacitor with a 19.7 kOhm
+       rhigh nulling resistor, 2.4 pF on vring. Crossover is 1.2 to 3.4 MHz.
+     - ``regulator`` bench at every corner, row regulator_phase_margin.
+   * - R2
+     - A loop broken at the OTA output, with the ring held at its DC point, reads 55 to 84
+       degrees for a loop that has 14 to 25.
+     - serious
+     - The loop is broken at the OTA's feedback gate (the ``fb`` port of ``ldo``) with eight
+       2 mV tones on odd harmonics of 0.5 MHz, and the loop gain is taken by a DFT over one
+       2 us period while the ring and level shifters run. The overshoot after a 10 mV vref step
+       is printed beside it.
+     - ``regulator`` bench, at 0.55 and 1.1 V input, the worse margin as the figure.
+   * - R3
+     - End dummies tied to vdd forward-bias their p+ against the input well and draw about
+       0.6 uA at 85 C.
+     - serious if built so
+     - The two end dummies have gate, source, drain and body on ``well``.
+     - ``leakage`` bench at 85 C at every corner, row input_current. The extracted ring follows
+       with its layout.
+   * - R4
+     - Ten single-threaded runs at 15 minutes each do not fit a 30-minute CI run.
+     - serious for the CI aim
+     - Converter and transfer benches are held under 10 CPU-minutes, the transfer bench starts
+       from a settled operating point, and the sample clocks start at 5 us.
+     - CPU time of every bench at every corner in the README.
+   * - R5
+     - The square-root law leaves about 7.5% of full scale after two-point trim against the 4%
+       of the INL stretch row.
+     - serious for a stretch row
+     - The row stays unmet until the digital correction lands.
+     - Later run: ``model`` bench and ``make linearity``.
+   * - R6
+     - 0.85 pF on vring gives 10 mV of ripple, not 5 mV.
+     - minor
+     - 2.4 pF on vring.
+     - ``converter`` bench prints vring_ripple_mv, held to 5 mV by the project's row
+       rail_ripple.
+   * - R7
+     - At ss, -20 C and 1.32 V the level shifter's cross-coupled PMOS is strongest against an
+       NMOS that sees only 0.75 V.
+     - minor
+     - Series PMOS gated by the input limit the contention.
+     - Later run: crossing runs outside CI, recorded in the datasheet.
+   * - R8
+     - With the rail up and the input at 0 V behind 50 kOhm, about 2 uA leaves the input at
+       85 C.
+     - minor, outside the range
+     - The datasheet states the sequencing and the current.
+     - Later run: one start-up run with the input at 0 V, then stepped into range.
+   * - R9
+     - Scaling from tt puts the tuning ratio near 0.86 at ff and 85 C.
+     - minor
+     - Ratio aimed at 0.80 or less at tt.
+     - ``ring`` bench at every corner and in the 20-sample mismatch run, rows tuning_span and
+       tuning_span_mismatch.
+   * - S1
+     - Every row on the count is a mean. Five samplers stuck at 0 move the mean count over 100
+       clocks by at most 0.09%, so dead, swapped or inverted samplers pass the 1% rows while the
+       word can be ten codes wrong.
+     - serious
+     - The converter bench compares each sample's decoded phase with the ring's own transition
+       count at that clock edge.
+     - ``converter`` bench, project row phase_tracking (at most two transitions after a constant
+       offset is removed).
+   * - S2
+     - Slow frequency noise of 40 ppm rms, from flicker noise in the ring and noise on vring,
+       gives 4.6 codes at the word, but drawn as independent jitter per sample it gives 0.12.
+     - serious for a stretch row
+     - The model gets a correlated frequency-noise term from .noise of the ring and of vring
+       times the ring's rail sensitivity, stated as an estimate.
+     - Later run: ``model`` bench, row code_noise (pending).

@@ -1,0 +1,9 @@
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_logic_cases_in_icarus():
+    result = subprocess.run([str(ROOT / "tests/cases/logic/run.sh")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -1,0 +1,50 @@
+# Design notes
+
+Each failure met while building the first cut, with its cause and its fix. Figures are from the
+schematic.
+
+## Ring
+
+- **Ring too fast under its real load.** With PMOS L of 0.6 um the loaded ring ran 180 MHz at tt
+  and 241 MHz at ff with the input at 0.55 V, above the 200 MHz that the 250 MHz counter leaves.
+  The level shifter's input is only 1.5 fF, lighter than the estimate the first sizing used.
+  We lengthened the PMOS to 0.9 um, which gives 154 MHz at ff (``ring`` bench, ff).
+
+## Level shifter and sampler
+
+- **Sampler stuck near mid-rail.** An input that flipped during evaluation cut one side of the
+  StrongARM latch off from the tail, and both outputs sat near 0.6 V for over 3 ns at ss. A weak
+  bypass NMOS (0.15/0.5 um, gate at vdd) from each side of the input pair to the tail keeps both
+  sides connected.
+- **Level shifter current.** Output inverters after the latch cost 0.5 uA per copy. The latch
+  nodes now drive the sampler and the logic load directly.
+
+## Logic
+
+- **Wrong first count with a slow ring.** A reset synchroniser on the ring-clock side held the
+  counter in reset into the first samples when the ring ran slower than the sample clock, and the
+  first valid count read 2555 instead of 5 at 5 MHz. The counter now takes rst_n directly. On
+  release only bit 0 can change, so the counter lands on 0 or 1.
+
+## Benches
+
+- **CPU time.** The core (about 190 PSP devices) took 100 to 130 CPU-seconds per simulated
+  microsecond with gear integration at reltol 1e-4, which puts the converter bench near 30
+  minutes. Each time point needs 6 to 7 Newton iterations whatever the tolerances, so the cost
+  is the device evaluation. The ring, converter and transfer benches run gear at reltol 1e-3
+  (about 35 CPU-seconds per microsecond), the sample clocks start at 3 us, and the transfer bench
+  starts from a settled operating point.
+- **Logic co-simulation tripled the CPU time.** With any XSPICE device in the deck ngspice forces
+  trtol to 1, and a 1.5 us run of the converter went from 9,100 to 31,200 time points. The
+  converter and transfer decks restore it with `set xtrtol=7`, which brought that run from 148
+  to 54 CPU-seconds.
+- **Cold runs stop in the well diode.** At ss and -20 C the ring bench stopped with "timestep
+  too small" in the inner node of the `ddnwpsub` diode, whose 500 kOhm series resistance leaves
+  it nearly floating at reverse bias. abstol 1e-14 lets gear converge there.
+- **Trapezoidal integration fails.** At reltol 1e-3 the default trapezoidal method stopped with
+  "timestep too small" at the first sampler evaluation, and in the regulator bench where the
+  injected tones switch off. Every bench uses gear.
+- **Input current read high.** With 200 ps steps the mean well current read 1.4 nA at tt and
+  85 C, and tightening reltol to 1e-5 alone still gave 0.6 nA. Runs with 20 ps steps read
+  20 to 40 pA with either sign, so the error is the integration of the well's kickback charge.
+  The leakage bench holds the step to 20 ps over three input points.
