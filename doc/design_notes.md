@@ -10,6 +10,14 @@ schematic.
   The level shifter's input is only 1.5 fF, lighter than the estimate the first sizing used.
   We lengthened the PMOS to 0.9 um, which gives 154 MHz at ff (``ring`` bench, ff).
 
+## Bias
+
+- **Start-up node stalled the simulator at ff.** With MS3 at 1/1 um and MS2 (the 0.15/20 um
+  pull-up on the start-up node) sourced from vbp, gear runs of the regulator bench at ff and
+  85 C stopped with "timestep too small" at vbp. MS3 is now 2/0.5 um and MS2 is sourced from
+  vdd. The start-up node then sits at 2 to 26 mV across the corners and the crossings, and the
+  reference draws 1.1 uA (ss) to 4.6 uA (ff) in all.
+
 ## Level shifter and sampler
 
 - **Sampler stuck near mid-rail.** An input that flipped during evaluation cut one side of the
@@ -41,6 +49,12 @@ schematic.
 - **Cold runs stop in the well diode.** At ss and -20 C the ring bench stopped with "timestep
   too small" in the inner node of the `ddnwpsub` diode, whose 500 kOhm series resistance leaves
   it nearly floating at reverse bias. abstol 1e-14 lets gear converge there.
+- **Regulator bench stalled at ff.** With the level shifter outputs left unloaded, their edges
+  shrank the time step at ff until gear stopped at the bias cell's vbp, whatever the tolerances.
+  Each output now carries its wire and the gates it drives in the core (5 fF on out, 3 fF on
+  outb), and the bench converges. The eight injected tones are plain series sources, because one
+  behavioural source that held the whole sum and switched it off made matters worse, and the
+  vref step is a second run with the tones at zero.
 - **Trapezoidal integration fails.** At reltol 1e-3 the default trapezoidal method stopped with
   "timestep too small" at the first sampler evaluation, and in the regulator bench where the
   injected tones switch off. Every bench uses gear.
