@@ -26,7 +26,8 @@ xclk clk clk_in vddd 0 sg13g2_inv_1
 xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
 
 .ic v(xcore.p0)=0 v(xcore.p1)={vref} v(xcore.p2)=0
-* abstol 1e-14: the well diode's inner node is nearly floating and stops gear at 1e-12 when cold.
+* Gear at reltol 1e-3. ngspice stops with "timestep too small" in about one run of this deck in
+* five, at random and whatever the tolerances (design notes, Benches).
 .option method=gear reltol=1e-3 abstol=1e-14
 
 .control

@@ -72,7 +72,8 @@ S1 and S2. Each row names the run that now covers the case.
      - minor
      - Ratio aimed at 0.80 or less at tt.
      - ``ring`` bench at every corner and in the 20-sample mismatch run, rows tuning_span and
-       tuning_span_mismatch.
+       tuning_span_mismatch. Open: ngspice stops in the ff run and in 4 of the 20 mismatch runs
+       (design notes, "Random simulator stops"), so both rows stand in the pending list.
    * - S1
      - Every row on the count is a mean. Five samplers stuck at 0 move the mean count over 100
        clocks by at most 0.09%, so dead, swapped or inverted samplers pass the 1% rows while the

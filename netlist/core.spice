@@ -25,13 +25,18 @@ xs3 vdd vss clk o3 ob3 s3 sb3 sampler
 xs4 vdd vss clk o4 ob4 s4 sb4 sampler
 
 * LOGIC PIN LOADS
-* The p0 copy drives the counter clock. The other four carry the same buffer as a dummy so that
+* The p0 copy drives the counter clock. The other four carry the same cell as a dummy so that
 * the five phases see equal loads.
-xb0 ring_clk o0 vddd vss sg13g2_buf_1
-xb1 nc_b1 o1 vddd vss sg13g2_buf_1
-xb2 nc_b2 o2 vddd vss sg13g2_buf_1
-xb3 nc_b3 o3 vddd vss sg13g2_buf_1
-xb4 nc_b4 o4 vddd vss sg13g2_buf_1
+* A kit delay cell, not a buffer: the counter and its hold register must change after the
+* samplers' view of p0 on both edges. The sampler decides on out against outb, the counter clock
+* on out alone, and at ff, with a 50 ps buffer, one sample in 100 took H + 1 after H had moved
+* (phase_tracking 10 transitions). The cell adds about 0.35 ns at tt, far below the 3.3 ns half
+* period of the fastest ring.
+xb0 ring_clk o0 vddd vss sg13g2_dlygate4sd3_1
+xb1 nc_b1 o1 vddd vss sg13g2_dlygate4sd3_1
+xb2 nc_b2 o2 vddd vss sg13g2_dlygate4sd3_1
+xb3 nc_b3 o3 vddd vss sg13g2_dlygate4sd3_1
+xb4 nc_b4 o4 vddd vss sg13g2_dlygate4sd3_1
 
 * ESTIMATED WIRE LOADS
 * Wire capacitance is a parasitic, not a kit capacitor. Each estimate goes when the core is drawn.

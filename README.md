@@ -11,7 +11,7 @@ sample. A sinc2 decimator to a 10 kS/s word follows in a later step.
  vdd ──┬──────────────┬───────────────────────────────────────────────┐
      bias ──vbn──> ldo ──vring──> ring ──p0..p4──> level_shifter x5 ──> sampler x5 ──s0..s4──> logic ──> count
                    ▲ vref           ▲ well                │ p0                                  ▲
-                   0.75 V       vin (50 kOhm)             └──> kit buffer ──ring_clk──> counter ─┘
+                   0.75 V       vin (50 kOhm)             └──> kit delay ──ring_clk──> counter ──┘
                                                                       clk 10 MHz ──> kit inverter ──> samplers, logic
 ```
 
@@ -56,7 +56,7 @@ the project uses, runs `make check` and prints `signoff/pending`.
   means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 models (`$PDK_ROOT/ihp-sg13g2`), xschem for the netlists.
 - Verilator (through ngspice's `vlnggen` and d_cosim), Icarus Verilog and Yosys for the logic.
-- Python 3 with numpy and pytest. scipy is installed for the model fit that follows.
+- Python 3 with numpy and pytest.
 
 ## CPU time
 

@@ -34,6 +34,17 @@ schematic.
   first valid count read 2555 instead of 5 at 5 MHz. The counter now takes rst_n directly. On
   release only bit 0 can change, so the counter lands on 0 or 1.
 
+- **One sample in 100 a ring cycle off at ff.** The project row phase_tracking read 10 transitions
+  at ff (converter bench, schematic, `signoff sim` run here): sample 60 of 100, taken 0.19 ns after
+  p0 fell, decoded H + 1 after H had already moved, and its count read 143 against 133 and the
+  next one 123. The mean count was still within 0.02% of the ring, so the conversion row alone
+  would not have shown it. The samplers decide on the level shifter's out against outb, the
+  counter clock follows out alone through a 50 ps kit buffer, so at ff the counter clock could fall
+  before the samplers' view of p0 did. The five phase loads are now kit delay cells
+  (sg13g2_dlygate4sd3_1, about 0.35 ns at tt in the kit's Liberty), so the counter and its hold
+  register move after the samplers' view on both edges. With them phase_tracking reads 1 at tt and
+  ss over 100 samples (`signoff sim`, schematic); the ff figure is in the README.
+
 ## Benches
 
 - **CPU time.** The core (about 190 PSP devices) took 100 to 130 CPU-seconds per simulated
@@ -46,9 +57,24 @@ schematic.
   trtol to 1, and a 1.5 us run of the converter went from 9,100 to 31,200 time points. The
   converter and transfer decks restore it with `set xtrtol=7`, which brought that run from 148
   to 54 CPU-seconds.
-- **Cold runs stop in the well diode.** At ss and -20 C the ring bench stopped with "timestep
-  too small" in the inner node of the `ddnwpsub` diode, whose 500 kOhm series resistance leaves
-  it nearly floating at reverse bias. abstol 1e-14 lets gear converge there.
+- **Random simulator stops (open).** ngspice stops with "timestep too small" in about one run in
+  five of the ring bench: in the CI run of this issue, the ff run and 4 of the 20 mismatch runs at
+  tt. The converter bench stopped the same way at ff, 2.5 us into the run. The message names the
+  well node or one of the well diode's junctions, but these are only the first free node and the
+  first junction diodes that ngspice checks. Most stops fall 60 to 130 ps after a sample clock
+  edge, and once a Newton iteration fails, ngspice's OSDI interface starts the next try from the
+  failed iterate (read in its source); in the two stops read, that iterate had turned to NaN, so
+  every smaller step failed too. Sets of the 23 ring decks of one CI run, rerun here with one
+  change each (copies outside the repository, not committed), stopped as follows: the well diode
+  removed 4, the end dummies removed 3, the sample clock held 2, all three removed together 0;
+  abstol 1e-12 4, rshunt 1e11 5, cshunt 1e-18 2, pivrel 0.1 3, the KLU solver 7, a 100 ps maximum
+  step 3 or more. chgtol 1e-15 (11 runs) and backward Euler (maxord 1: one ring run to 1 us, one
+  converter run to 4.5 us) did not stop, at 2.5 and 3.4 times the CPU time, over the lines set for
+  the benches. The cause is not found. The four ring rows stay pending. The converter deck carries
+  rshunt 1e11, with which its ff run completes; that was chosen because it ran, not because it
+  removes the cause. An earlier note here blamed the well diode's inner node for a cold stop at ss
+  and set abstol to 1e-14 for it; at abstol 1e-12 the ss run of the set above stopped too, as other
+  runs stop at 1e-14, so that stop reads as the same effect, and the note is withdrawn.
 - **Regulator bench stalled at ff.** With the level shifter outputs left unloaded, their edges
   shrank the time step at ff until gear stopped at the bias cell's vbp, whatever the tolerances.
   Each output now carries its wire and the gates it drives in the core (5 fF on out, 3 fF on
