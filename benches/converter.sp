@@ -21,10 +21,8 @@ xdut vdd vddd 0 vin vref clk ring_clk s0 s1 s2 s3 s4 viswell
 .include $ROOT/benches/logic.inc
 
 * Gear at reltol 1e-3. ngspice stops with "timestep too small" in about one long run in five,
-* at random and whatever the tolerances (design notes, Benches). rshunt 1e11 puts 10 pS from every
-* node to ground, at most 13 pA at 1.32 V. With it the ff run of this deck completes, and it is kept
-* for that reason only: it does not remove the cause.
-.option method=gear reltol=1e-3 abstol=1e-15 rshunt=1e11
+* at random and whatever the tolerances (design notes, Benches).
+.option method=gear reltol=1e-3 abstol=1e-15
 
 .control
 set num_threads=1

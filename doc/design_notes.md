@@ -70,11 +70,15 @@ schematic.
   abstol 1e-12 4, rshunt 1e11 5, cshunt 1e-18 2, pivrel 0.1 3, the KLU solver 7, a 100 ps maximum
   step 3 or more. chgtol 1e-15 (11 runs) and backward Euler (maxord 1: one ring run to 1 us, one
   converter run to 4.5 us) did not stop, at 2.5 and 3.4 times the CPU time, over the lines set for
-  the benches. The cause is not found. The four ring rows stay pending. The converter deck carries
-  rshunt 1e11, with which its ff run completes; that was chosen because it ran, not because it
-  removes the cause. An earlier note here blamed the well diode's inner node for a cold stop at ss
-  and set abstol to 1e-14 for it; at abstol 1e-12 the ss run of the set above stopped too, as other
-  runs stop at 1e-14, so that stop reads as the same effect, and the note is withdrawn.
+  the benches. Stress runs of the ring bench with a 50 MHz sample clock (8 decks each) narrow it to
+  the StrongARM latch: 2 of 8 stopped as built, 0 of 8 with the five samplers replaced by 2 fF
+  loads, 4 of 8 without the bypass NMOS and 5 of 8 without the SR latch. The cause inside the latch
+  is not found. rshunt 1e11 let the ff converter run complete once, before the counter clock got
+  its delay cells, and with them it stopped again at 8.0 us, so the deck does not carry it. Every
+  row whose run stops stays pending with the figures of the corners that ran. An earlier note here
+  blamed the well diode's inner node for a cold stop at ss and set abstol to 1e-14 for it; at
+  abstol 1e-12 the ss run of the set above stopped too, as other runs stop at 1e-14, so that stop
+  reads as the same effect, and the note is withdrawn.
 - **Regulator bench stalled at ff.** With the level shifter outputs left unloaded, their edges
   shrank the time step at ff until gear stopped at the bias cell's vbp, whatever the tolerances.
   Each output now carries its wire and the gates it drives in the core (5 fF on out, 3 fF on
