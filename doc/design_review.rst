@@ -41,7 +41,7 @@ S1 and S2. Each row names the run that now covers the case.
      - Ten single-threaded runs at 15 minutes each do not fit a 30-minute CI run.
      - serious for the CI aim
      - Converter and transfer benches are held under 10 CPU-minutes, the transfer bench starts
-       from a settled operating point, and the sample clocks start at 5 us.
+       from a settled operating point, and the sample clocks start at 3 us.
      - CPU time of every bench at every corner in the README.
    * - R5
      - The square-root law leaves about 7.5% of full scale after two-point trim against the 4%
@@ -82,7 +82,10 @@ S1 and S2. Each row names the run that now covers the case.
      - The converter bench compares each sample's decoded phase with the ring's own transition
        count at that clock edge.
      - ``converter`` bench, project row phase_tracking (at most two transitions after a constant
-       offset is removed).
+       offset is removed), with pytest cases for a stuck sampler, a wrong latency and swapped
+       crossing edges. At ff it found one sample a ring cycle off, and later a sampler that lost
+       its state while precharging (design notes). The ss and ff converter runs stop in ngspice,
+       so the row is pending.
    * - S2
      - Slow frequency noise of 40 ppm rms, from flicker noise in the ring and noise on vring,
        gives 4.6 codes at the word, but drawn as independent jitter per sample it gives 0.12.

@@ -98,10 +98,9 @@ notes, Benches), after the time shown.
 
 The ring bench at ff sits at its line: it took 167 s alone and 183 s beside six other runs. With the
 kit buffer in place of the delay cells (design notes, Logic) the same measurement gave 64 s at tt
-and 61 s at ss. Each of
-the 20 mismatch runs of the ring bench at tt takes about as long as the tt run. A whole CI run
-(`make check`) took 15 minutes of wall time here, its simulations spread over the machine's 8
-cores.
+and 61 s at ss. The 20 mismatch runs of the ring bench at tt were not timed one by one. A whole CI
+run (`.ci/run`) took 12 to 15 minutes of wall time here, its simulations spread over the
+machine's 8 cores.
 
 ## Open items
 
