@@ -26,6 +26,7 @@ xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
 .ic v(xcore.p0)=0 v(xcore.p1)={vref} v(xcore.p2)=0
 * The step is held to 20 ps because the well's kickback charge is not integrated exactly. With
 * 200 ps steps the error alone reads 1.4 nA at tt and 85 C, and with 20 ps it falls to about 30 pA.
+* abstol 1e-14 keeps the current tolerance below the tens of pA that the bench reads.
 .option method=gear reltol=1e-4 abstol=1e-14
 
 .control

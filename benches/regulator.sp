@@ -31,7 +31,7 @@ vinj15 fb inj13 sin(0 {tone} {15*base} 0 0 1102.4)
 
 * LOAD
 * The ring and the five level shifters, which are all that draw from vring, with the core's wire
-* loads. Each shifter output carries its wire and the gates of the sampler and buffer it drives
+* loads. Each shifter output carries its wire and the gates of the sampler and delay cell it drives
 * (5 fF on out, 3 fF on outb). Left unloaded at ff, the outputs' edges shrank the step until gear
 * stalled. The well sits behind the 50 kOhm source.
 vload vring vring_load 0
@@ -70,6 +70,7 @@ rfb fc vflt 1k
 cfb vflt 0 10p
 
 
+* Gear at reltol 1e-3; abstol 1e-14 as in the ring bench (design notes, Benches).
 .option method=gear reltol=1e-3 abstol=1e-14
 
 .control

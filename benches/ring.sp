@@ -27,7 +27,8 @@ xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
 
 .ic v(xcore.p0)=0 v(xcore.p1)={vref} v(xcore.p2)=0
 * Gear at reltol 1e-3. ngspice stops with "timestep too small" in about one run of this deck in
-* five, at random and whatever the tolerances (design notes, Benches).
+* five, at random and whatever the tolerances (design notes, Benches). abstol 1e-14 is left from a
+* withdrawn diagnosis of those stops; at the default 1e-12 the runs stopped as often.
 .option method=gear reltol=1e-3 abstol=1e-14
 
 .control

@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the specification before any design work, and the findings below are
 the faults that were shown with a failing case. A second reading of the plan added the cases
-S1 and S2. Each row names the run that now covers the case.
+S1 and S2. The failing cases are the plan's figures, worked out by reading it, not simulated
+here. Each row names the run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +20,8 @@ S1 and S2. Each row names the run that now covers the case.
        degrees of margin.
      - serious
      - The pass gate is the dominant pole: a 0.73 pF cap_cmim Miller capacitor with a 19.7 kOhm
-       rhigh nulling resistor, 2.4 pF on vring. Crossover is 1.2 to 3.4 MHz.
+       rhigh nulling resistor, 2.4 pF on vring. Crossover is 1.2 to 3.4 MHz (``regulator``
+       bench, schematic, CI run).
      - ``regulator`` bench at every corner, row regulator_phase_margin.
    * - R2
      - A loop broken at the OTA output, with the ring held at its DC point, reads 55 to 84

@@ -29,9 +29,10 @@ xs4 vdd vss clk o4 ob4 s4 sb4 sampler
 * the five phases see equal loads.
 * A kit delay cell, not a buffer: the counter and its hold register must change after the
 * samplers' view of p0 on both edges. The sampler decides on out against outb, the counter clock
-* on out alone, and at ff, with a 50 ps buffer, one sample in 100 took H + 1 after H had moved
-* (phase_tracking 10 transitions). The cell adds about 0.35 ns at tt, far below the 3.3 ns half
-* period of the fastest ring.
+* on out alone. At ff, with a 50 ps buffer here, one sample in 100 decoded a ring cycle high
+* (phase_tracking 10 transitions), which fits H + 1 taken after H had moved (design notes, Logic).
+* The cell adds about 0.35 ns at tt (kit Liberty), far below the 3.3 ns half period of the
+* fastest ring.
 xb0 ring_clk o0 vddd vss sg13g2_dlygate4sd3_1
 xb1 nc_b1 o1 vddd vss sg13g2_dlygate4sd3_1
 xb2 nc_b2 o2 vddd vss sg13g2_dlygate4sd3_1

@@ -1,7 +1,9 @@
 # Design notes
 
-Each failure met while building the first cut, with its cause and its fix. Figures are from the
-schematic.
+Each failure met while building the first cut, with its cause and its fix. Every simulated figure
+is from the schematic; none is from the model or an extracted layout. Where a note does not name its run,
+the figure was printed by `signoff sim signoff/viswell.toml BENCH --corner CORNER` of the bench
+the note names, in an earlier session of this issue whose logs are not kept.
 
 ## Ring
 
@@ -21,9 +23,9 @@ schematic.
 ## Level shifter and sampler
 
 - **Sampler stuck near mid-rail.** An input that flipped during evaluation cut one side of the
-  StrongARM latch off from the tail, and both outputs sat near 0.6 V for over 3 ns at ss. A weak
-  bypass NMOS (0.15/0.5 um, gate at vdd) from each side of the input pair to the tail keeps both
-  sides connected.
+  StrongARM latch off from the tail, and both outputs sat near 0.6 V for over 3 ns at ss (a run of
+  an earlier session whose bench was not recorded). A weak bypass NMOS (0.15/0.5 um, gate at vdd)
+  from each side of the input pair to the tail keeps both sides connected.
 - **Sampler lost its state while precharging at ff (open).** In a run of the ff converter deck cut
   at 7.9 us (outside CI, schematic, with the delay cells of the Logic section and rshunt 1e11), s0
   fell from 1 to 0 about 10 ns into the precharge phase, at the moment its input o0 fell, and three
@@ -31,15 +33,17 @@ schematic.
   set_b and reset_b are precharged. The latch's inner nodes were not recorded in that run, so the
   path is not traced yet; the ff converter run stops in CI anyway, and phase_tracking stays
   pending.
-- **Level shifter current.** Output inverters after the latch cost 0.5 uA per copy. The latch
-  nodes now drive the sampler and the logic load directly.
+- **Level shifter current.** Output inverters after the latch cost 0.5 uA per copy (a run of an
+  earlier session whose bench was not recorded). The latch nodes now drive the sampler and the
+  logic load directly.
 
 ## Logic
 
 - **Wrong first count with a slow ring.** A reset synchroniser on the ring-clock side held the
   counter in reset into the first samples when the ring ran slower than the sample clock, and the
-  first valid count read 2555 instead of 5 at 5 MHz. The counter now takes rst_n directly. On
-  release only bit 0 can change, so the counter lands on 0 or 1.
+  first valid count read 2555 instead of 5 at 5 MHz (the Icarus logic case at 5 MHz in
+  tests/cases/logic). The counter now takes rst_n directly. On release only bit 0 can change, so
+  the counter lands on 0 or 1.
 
 - **One sample in 100 a ring cycle off at ff.** The project row phase_tracking read 10 transitions
   at ff (converter bench, schematic, `signoff sim` run here): sample 60 of 100, taken 0.19 ns after
@@ -50,10 +54,11 @@ schematic.
   clock follows out alone through a 50 ps kit buffer, so at ff the counter clock could fall before
   the samplers' view of p0 did. The five phase loads are now kit delay cells (sg13g2_dlygate4sd3_1,
   about 0.35 ns at tt in the kit's Liberty), so the counter and its hold register move after the
-  samplers' view on both edges. With them phase_tracking reads 1 over 100 samples at tt (CI run,
-  schematic) and at ss (`signoff sim` while the deck carried rshunt 1e11). At ff the run stops in
-  CI; a run cut at 7.9 us showed no ring-cycle error in 40 samples, but a sampler fault of its own
-  (Level shifter and sampler).
+  samplers' view on both edges, as the logic's own Icarus bench already assumed (it delays the
+  counter clock 0.15 ns behind the samplers' view). With them phase_tracking reads 1 over 100
+  samples at tt (CI run, schematic) and at ss (`signoff sim` while the deck carried rshunt 1e11).
+  At ff the run stops in CI; a run cut at 7.9 us showed no ring-cycle error in 40 samples, but a
+  sampler fault of its own (Level shifter and sampler).
 
 ## Benches
 
@@ -69,7 +74,7 @@ schematic.
   to 54 CPU-seconds.
 - **Random simulator stops (open).** ngspice stops with "timestep too small" in about one run in
   five of the ring bench: in two CI runs of this issue, first the ff run and 4 of the 20 mismatch
-  runs at tt, then, with the delay cells below, 4 other mismatch runs and not the ff run. The
+  runs at tt, then, with the delay cells of the Logic section, 4 other mismatch runs and not the ff run. The
   converter bench stopped the same way at ff, 2.5 us into the run, and in the last CI run at ss
   (11.9 us) and ff (3.8 us). The message names the well node or one of the well diode's junctions,
   but these are only the first free node and the first junction diodes that ngspice checks. Most
