@@ -20,10 +20,7 @@ xdut vdd vddd 0 vin vref clk ring_clk s0 s1 s2 s3 s4 viswell
 
 .include $ROOT/benches/logic.inc
 
-* Gear at reltol 1e-3. ngspice stops with "timestep too small" in about one long run in five,
-* at random and whatever the tolerances (design notes, Benches). abstol 1e-15 is left from a
-* withdrawn diagnosis of those stops; at the default 1e-12 ring runs stopped as often.
-.option method=gear reltol=1e-3 abstol=1e-15
+.option method=gear reltol=1e-3
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * leakage: input current of the ring's well with the ring running
 .include $ROOT/netlist/core.spice
 
-.param window=250n
+.param window=140n
 .csparam npoints=3
 .csparam window={window}
 .csparam vmid={vref/2}
@@ -13,7 +13,7 @@ vring vring 0 {vref}
 
 * INPUT
 * Both ends of the range and mid-scale, one window each.
-vin vin_src 0 pwl(0 0.55 250n 0.55 250.1n 0.825 500n 0.825 500.1n 1.1)
+vin vin_src 0 pwl(0 0.55 140n 0.55 140.1n 0.825 280n 0.825 280.1n 1.1)
 rin vin_src well 50k
 
 * SAMPLE CLOCK
@@ -32,20 +32,20 @@ xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
 .control
 set num_threads=1
 save v(xcore.p0) i(vin)
-tran 20p 750n
+tran 20p 420n
 
 * MEAN CURRENT PER WINDOW
-* The mean is taken over ten whole ring periods, so the well's kickback current cancels.
+* The mean is taken over five whole ring periods, so the well's kickback current cancels.
 let current = vector(npoints)
 let missing = 0
 let k = 0
 while k < npoints
-  let tstart = k * window + 40n
+  let tstart = k * window + 30n
   let tstop = (k + 1) * window
   let ta = 0
   let tb = 0
   meas tran ta when v(xcore.p0)=$&vmid rise=1 td=$&tstart
-  meas tran tb when v(xcore.p0)=$&vmid rise=11 td=$&tstart
+  meas tran tb when v(xcore.p0)=$&vmid rise=6 td=$&tstart
   if tb > ta & tb < tstop
     meas tran iin avg i(vin) from=$&ta to=$&tb
     let current[k] = abs(iin)

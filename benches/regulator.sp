@@ -69,9 +69,7 @@ efb fc 0 fb1 0 1
 rfb fc vflt 1k
 cfb vflt 0 10p
 
-
-* Gear at reltol 1e-3; abstol 1e-14 as in the ring bench (design notes, Benches).
-.option method=gear reltol=1e-3 abstol=1e-14
+.option method=gear reltol=1e-3
 
 .control
 set num_threads=1

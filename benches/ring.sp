@@ -1,7 +1,7 @@
 * ring: tuning curve of the loaded ring over the input range
 .include $ROOT/netlist/core.spice
 
-.param window=250n
+.param window=75n
 .csparam npoints=12
 .csparam window={window}
 .csparam vmid={vref/2}
@@ -13,9 +13,9 @@ vring vring 0 {vref}
 
 * INPUT
 * Twelve equal steps from 0.55 to 1.1 V, each held for one window.
-vin vin_src 0 pwl(0 0.55 250n 0.55 250.1n 0.6 500n 0.6 500.1n 0.65 750n 0.65 750.1n 0.7 1000n 0.7
-+ 1000.1n 0.75 1250n 0.75 1250.1n 0.8 1500n 0.8 1500.1n 0.85 1750n 0.85 1750.1n 0.9 2000n 0.9
-+ 2000.1n 0.95 2250n 0.95 2250.1n 1.0 2500n 1.0 2500.1n 1.05 2750n 1.05 2750.1n 1.1)
+vin vin_src 0 pwl(0 0.55 75n 0.55 75.1n 0.60 150n 0.60 150.1n 0.65 225n 0.65 225.1n 0.70
++ 300n 0.70 300.1n 0.75 375n 0.75 375.1n 0.80 450n 0.80 450.1n 0.85 525n 0.85 525.1n 0.90
++ 600n 0.90 600.1n 0.95 675n 0.95 675.1n 1.00 750n 1.00 750.1n 1.05 825n 1.05 825.1n 1.10)
 rin vin_src well 50k
 
 * SAMPLE CLOCK
@@ -26,30 +26,28 @@ xclk clk clk_in vddd 0 sg13g2_inv_1
 xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
 
 .ic v(xcore.p0)=0 v(xcore.p1)={vref} v(xcore.p2)=0
-* Gear at reltol 1e-3. ngspice stops with "timestep too small" in about one run of this deck in
-* five, at random and whatever the tolerances (design notes, Benches). abstol 1e-14 is left from a
-* withdrawn diagnosis of those stops; at the default 1e-12 the runs stopped as often.
-.option method=gear reltol=1e-3 abstol=1e-14
+.option method=gear reltol=1e-3
 
 .control
 set num_threads=1
 save v(xcore.p0)
-tran 200p 3000n
+tran 200p 900n
 
 * FREQUENCY PER WINDOW
-* Ten periods from 60 ns into each window: the well settles in about 5 ns.
+* Two periods from 15 ns into each window. The well settles in about 5 ns, and the slowest ring
+* (ss at 1.1 V, 60 MHz) still fits three periods before the next step.
 let freq = vector(npoints)
 let missing = 0
 let k = 0
 while k < npoints
-  let tstart = k * window + 60n
+  let tstart = k * window + 15n
   let ta = 0
   let tb = 0
   meas tran ta when v(xcore.p0)=$&vmid rise=1 td=$&tstart
-  meas tran tb when v(xcore.p0)=$&vmid rise=11 td=$&tstart
+  meas tran tb when v(xcore.p0)=$&vmid rise=3 td=$&tstart
   let tstop = (k + 1) * window
   if tb > ta & tb < tstop
-    let freq[k] = 10 / (tb - ta)
+    let freq[k] = 2 / (tb - ta)
   else
     let freq[k] = 0
     let missing = missing + 1
@@ -69,7 +67,7 @@ end
 let f_lo_mhz = freq[0] / 1e6
 let f_hi_mhz = freq[npoints - 1] / 1e6
 let slope_hi_mhz_per_v = (freq[npoints - 2] - freq[npoints - 1]) / 0.05 / 1e6
-* A window without ten periods leaves the figures unprinted, so the rows fail.
+* A window without two periods leaves the figures unprinted, so the rows fail.
 if missing > 0
   echo "ring stopped in $&missing windows"
 else

@@ -25,10 +25,7 @@ xdut vdd vddd 0 vin vref clk ring_clk s0 s1 s2 s3 s4 viswell
 .include $ROOT/benches/logic.inc
 
 .ic v(xdut.xcore.p0)=0 v(xdut.xcore.p1)={vref} v(xdut.xcore.p2)=0
-* Gear at reltol 1e-3. ngspice stops with "timestep too small" in about one long run in five,
-* at random and whatever the tolerances (design notes, Benches). This deck runs at tt only.
-* abstol 1e-15 is left from a withdrawn diagnosis of those stops; at 1e-12 ring runs stopped as often.
-.option method=gear reltol=1e-3 abstol=1e-15
+.option method=gear reltol=1e-3
 
 .control
 set num_threads=1

@@ -55,3 +55,14 @@ C {lab_pin.sym} 620 -30 0 0 {name=l28 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 30 0 0 {name=l29 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 0 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {kick: vbp to vbn while su is high, off once running} 630 40 0 0 0.2 0.2 {}
+T {estimated wiring of the inner nets} 900 -400 0 0 0.3 0.3 {}
+C {capa.sym} 900 -200 0 0 {name=CW1 m=1 value=2f}
+C {lab_pin.sym} 900 -230 0 0 {name=l31 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 900 -170 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {capa.sym} 1050 -200 0 0 {name=CW2 m=1 value=1f}
+C {lab_pin.sym} 1050 -230 0 0 {name=l33 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 1050 -170 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {capa.sym} 1200 -200 0 0 {name=CW3 m=1 value=1f}
+C {lab_pin.sym} 1200 -230 0 0 {name=l35 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1200 -170 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {wire loads, not kit capacitors: 2 fF on a net that spans the cell, 1 fF on a local one} 900 -370 0 0 0.2 0.2 {}

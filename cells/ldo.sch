@@ -60,3 +60,17 @@ C {sg13g2_pr/cap_cmim.sym} 800 50 0 0 {name=CL model=cap_cmim w=40e-6 l=40e-6 m=
 C {lab_pin.sym} 800 20 0 0 {name=l29 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 800 80 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {2.4 pF (2.2 at cap_bcs): ring ripple well under 5 mV} 820 90 0 0 0.2 0.2 {}
+T {estimated wiring of the inner nets} 1100 -400 0 0 0.3 0.3 {}
+C {capa.sym} 1100 -200 0 0 {name=CW1 m=1 value=2f}
+C {lab_pin.sym} 1100 -230 0 0 {name=l31 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1100 -170 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {capa.sym} 1250 -200 0 0 {name=CW2 m=1 value=1f}
+C {lab_pin.sym} 1250 -230 0 0 {name=l33 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1250 -170 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {capa.sym} 1400 -200 0 0 {name=CW3 m=1 value=1f}
+C {lab_pin.sym} 1400 -230 0 0 {name=l35 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1400 -170 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {capa.sym} 1550 -200 0 0 {name=CW4 m=1 value=1f}
+C {lab_pin.sym} 1550 -230 0 0 {name=l37 sig_type=std_logic lab=nz}
+C {lab_pin.sym} 1550 -170 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {wire loads, not kit capacitors: 2 fF on a net that spans the cell, 1 fF on a local one} 1100 -370 0 0 0.2 0.2 {}
