@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification before any design work, and the findings below are
 the faults that were shown with a failing case. A second reading of the plan added the cases
 S1 and S2. The failing cases are the plan's figures, worked out by reading it, not simulated
-here. Each row names the run that now covers the case.
+here. A review of the first cut added D1 and D2, each with a run of its own. Each row names the
+run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -74,8 +75,7 @@ here. Each row names the run that now covers the case.
      - minor
      - Ratio aimed at 0.80 or less at tt.
      - ``ring`` bench at every corner and in the 20-sample mismatch run, rows tuning_span and
-       tuning_span_mismatch. Open: ngspice stops in the ff run and in 4 of the 20 mismatch runs
-       (design notes, "Random simulator stops"), so both rows stand in the pending list.
+       tuning_span_mismatch.
    * - S1
      - Every row on the count is a mean. Five samplers stuck at 0 move the mean count over 100
        clocks by at most 0.09%, so dead, swapped or inverted samplers pass the 1% rows while the
@@ -85,9 +85,8 @@ here. Each row names the run that now covers the case.
        count at that clock edge.
      - ``converter`` bench, project row phase_tracking (at most two transitions after a constant
        offset is removed), with pytest cases for a stuck sampler, a wrong latency and swapped
-       crossing edges. At ff it found one sample a ring cycle off, and later a sampler that lost
-       its state while precharging (design notes). The ss and ff converter runs stop in ngspice,
-       so the row is pending.
+       crossing edges. At ff it found one sample a ring cycle off, and later a sampler that
+       seemed to lose its state while precharging (D2).
    * - S2
      - Slow frequency noise of 40 ppm rms, from flicker noise in the ring and noise on vring,
        gives 4.6 codes at the word, but drawn as independent jitter per sample it gives 0.12.
@@ -95,3 +94,23 @@ here. Each row names the run that now covers the case.
      - The model gets a correlated frequency-noise term from .noise of the ring and of vring
        times the ring's rail sensitivity, stated as an estimate.
      - Later run: ``model`` bench, row code_noise (pending).
+   * - D1
+     - ngspice stopped with "timestep too small" in 6 of the 33 simulations of a whole run (the
+       ss and ff converter runs and 4 of the 20 mismatch runs of the ring bench), at the same
+       time point on every rerun, so a row could go without its figure at any change.
+     - serious
+     - The stops start where a sampler or level shifter latch begins to regenerate within one
+       long step: its nodes hold less charge than ngspice's default chgtol, so the step control
+       did not follow them, and the unlimited Newton update of the kit's PSP went to NaN.
+       ``chgtol=1e-15`` in ``[spice] options`` for every simulation (design notes, Benches).
+     - The stopping decks, made again from main at 393c2c7, and the whole ``signoff run`` of the
+       CI run of b690207, in which all 33 simulations finish.
+   * - D2
+     - In a run of the ff converter deck cut at 7.9 us, with the default chgtol and rshunt 1e11,
+       sampler s0 fell from 1 to 0 during precharge and phase_tracking read 4 transitions.
+     - serious if real
+     - Not reproduced. The ff converter deck of the CI run of b690207, traced again with chgtol
+       1e-15 and every sampler's inner nodes saved, showed no sampler output moving while the
+       clock was low in 100 sample clocks, and phase_tracking read 2. The earlier loss of state
+       is taken to be numerical (D1).
+     - ``converter`` bench at ff, project row phase_tracking.

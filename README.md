@@ -34,33 +34,33 @@ input pins, so the analog supply current excludes them.
 
 Every figure below is from the schematic (xschem netlists of the leaf cells with the kit's
 models, estimated wire loads in the two netlists above), printed by `signoff run
-signoff/viswell.toml` in the CI run (`.ci/run` on a clean clone, 2026-12-25). The corners are tt
-(1.2 V, 27 C), ss (1.08 V, -20 C, slow resistors and capacitors) and ff (1.32 V, 85 C). "stops"
-means that ngspice stopped that run with "timestep too small" (design notes, Benches, "Random
-simulator stops"), so the row stands in `signoff/pending`.
+signoff/viswell.toml` in the CI run of commit b690207 (`.ci/run` on a clean clone, 2026-12-25),
+in which every one of the 33 simulations finished. The corners are tt (1.2 V, 27 C), ss (1.08 V,
+-20 C, slow resistors and capacitors) and ff (1.32 V, 85 C, fast resistors and capacitors).
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| tuning_span | at most 0.88 | 0.706 | 0.664 | 0.744 | ring |
+| tuning_span | at most 0.88 | 0.705 | 0.663 | 0.740 | ring |
 | tuning_monotonic | 1 | 1 | 1 | 1 | ring |
-| tuning_span_mismatch | at most 0.88 in 20 samples at tt | 0.703 to 0.707 in 16; 4 stop | | | ring |
-| tuning_monotonic_mismatch | 1 in 20 samples at tt | 1 in 16; 4 stop | | | ring |
-| input_current, 85 C | at most 5 nA | 0.052 nA | 0.027 nA | 0.046 nA | leakage |
-| supply_current | at most 30 uA, tt | 13.05 uA | | | converter |
-| regulator_phase_margin | at least 50 deg | 69.4 deg | 74.7 deg | 63.9 deg | regulator |
-| startup_rail | at most 10 us | 1.94 us | stops | stops | converter |
-| startup_oscillation | at most 10 us | 1.83 us | stops | stops | converter |
-| startup_reference | at most 10 us | 1.69 us | stops | stops | converter |
-| conversion | at most 1% | 0.0008% | stops | stops | converter |
-| conversion_typical | at most 0.88, tt | 0.708 | | | transfer |
-| phase_tracking (project row) | at most 2 transitions | 1 | stops | stops | converter |
-| rail_ripple (project row) | at most 5 mV | 0.61 mV | stops | stops | converter |
+| tuning_span_mismatch | at most 0.88 in 20 samples at tt | 0.703 to 0.706 | | | ring |
+| tuning_monotonic_mismatch | 1 in 20 samples at tt | 1 in all 20 | | | ring |
+| input_current, 85 C | at most 5 nA | 0.063 nA | 0.067 nA | 0.108 nA | leakage |
+| supply_current | at most 30 uA, tt | 13.01 uA | | | converter |
+| regulator_phase_margin | at least 50 deg | 69.3 deg | 74.7 deg | 63.4 deg | regulator |
+| startup_rail | at most 10 us | 1.94 us | 2.33 us | 1.94 us | converter |
+| startup_oscillation | at most 10 us | 1.71 us | 2.11 us | 1.65 us | converter |
+| startup_reference | at most 10 us | 1.68 us | 1.64 us | 1.77 us | converter |
+| conversion | at most 1% | 0.013% | 0.006% | 0.004% | converter |
+| conversion_typical | at most 0.88, tt | 0.710 | | | transfer |
+| phase_tracking (project row) | at most 2 transitions | 1 | 1 | 2 | converter |
+| rail_ripple (project row) | at most 5 mV | 0.66 mV | 0.42 mV | 0.77 mV | converter |
 
-Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 117.8 and 83.1 MHz, ss
-90.0 and 59.7, ff 153.1 and 113.9), the overshoot after a 10 mV vref step (tt 1.3%, ss 0.07%, ff
-4.8%) and the mean count per sample in the transfer bench (118.4, 99.7 and 83.9 at 0.55, 0.825
-and 1.1 V). The rows gain, agreement, inl, code_noise, logic_bench, logic_reset and the three flow
-rows are not built yet and stand in `signoff/pending`.
+Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 118.3 and 83.5 MHz, ss
+90.3 and 59.9, ff 154.3 and 114.2), the overshoot after a 10 mV vref step (tt 1.2%, ss 0.07%, ff
+3.7%), the supply current at ss and ff (7.8 and 26.2 uA) and the mean count per sample in the
+transfer bench (118.9, 100.3 and 84.4 at 0.55, 0.825 and 1.1 V). The rows gain, agreement,
+logic_bench, logic_reset and the three flow rows, and the stretch rows inl and code_noise, are not
+built yet and stand in `signoff/pending`.
 
 ## Commands
 
@@ -83,24 +83,25 @@ the project uses, runs `make check` and prints `signoff/pending`.
 
 ## CPU time
 
-User CPU seconds of one run of each bench, one ngspice thread, measured with `/usr/bin/time
-signoff sim signoff/viswell.toml BENCH --corner CORNER --samples 0` on 2026-12-25 (schematic),
-seven runs side by side on this 8-core machine. "stops" means that ngspice stopped the run (design
-notes, Benches), after the time shown.
+Seconds of one run of each bench in the CI run of commit b690207, one ngspice thread each, taken
+from the times at which signoff wrote each run's deck and its log (on this 8-core machine, with at
+most eight runs side by side, where a run's CPU time was within 2% of its wall time). The line is
+each bench's budget in the architecture.
 
 | bench | tt | ss | ff | line |
 |---|---|---|---|---|
-| ring | 115 | 94 | 183 (167 alone) | 180 |
-| leakage, 85 C | 95 | 88 | 104 | 180 |
-| regulator | 56 | 54 | 77 | 180 |
-| converter | 456 | stops after 359 | stops after 176 | 600 |
-| transfer | 307 | | | 600 |
+| ring | 70 | 64 | 101 | 120 |
+| ring, each of the 20 mismatch samples | 66 to 71 | | | 120 |
+| leakage, 85 C | 85 | 72 | 116 | 180 |
+| regulator | 108 | 86 | 158 | 180 |
+| converter | 1044 | 925 | 1588 | 900 |
+| transfer | 642 | | | 600 |
 
-The ring bench at ff sits at its line: it took 167 s alone and 183 s beside six other runs. With the
-kit buffer in place of the delay cells (design notes, Logic) the same measurement gave 64 s at tt
-and 61 s at ss. The 20 mismatch runs of the ring bench at tt were not timed one by one. A whole CI
-run (`.ci/run`) took 12 to 15 minutes of wall time here, its simulations spread over the
-machine's 8 cores.
+The converter bench is over its line at every corner and the transfer bench at tt; they stay in
+`signoff/pending` under cpu_converter and cpu_transfer. Both pay for the charge tolerance that
+ends the simulator stops (design notes, Benches): the core costs about 76 CPU-seconds per
+simulated microsecond at tt and 115 at ff. The whole spec check took 31 minutes of wall time, and so
+did the CI run as a whole.
 
 ## Open items
 

@@ -1,7 +1,7 @@
 # Design notes
 
-Each failure met while building the first cut, with its cause and its fix. Every simulated figure
-is from the schematic; none is from the model or an extracted layout. Where a note does not name its run,
+Each failure met while building the converter, with its cause and its fix. Simulated figures are
+from the schematic unless a note says extracted; none is from the model. Where a note does not name its run,
 the figure was printed by `signoff sim signoff/viswell.toml BENCH --corner CORNER` of the bench
 the note names, in an earlier session of this issue whose logs are not kept.
 
@@ -26,13 +26,16 @@ the note names, in an earlier session of this issue whose logs are not kept.
   StrongARM latch off from the tail, and both outputs sat near 0.6 V for over 3 ns at ss (a run of
   an earlier session whose bench was not recorded). A weak bypass NMOS (0.15/0.5 um, gate at vdd)
   from each side of the input pair to the tail keeps both sides connected.
-- **Sampler lost its state while precharging at ff (open).** In a run of the ff converter deck cut
-  at 7.9 us (outside CI, schematic, with the delay cells of the Logic section and rshunt 1e11), s0
-  fell from 1 to 0 about 10 ns into the precharge phase, at the moment its input o0 fell, and three
-  of 40 samples decoded 2 to 4 transitions off (phase_tracking 4). The SR latch should hold while
-  set_b and reset_b are precharged. The latch's inner nodes were not recorded in that run, so the
-  path is not traced yet; the ff converter run stops in CI anyway, and phase_tracking stays
-  pending.
+- **Sampler lost its state while precharging at ff (not reproduced).** In a run of the ff
+  converter deck cut at 7.9 us (outside CI, schematic, with the delay cells of the Logic section,
+  rshunt 1e11 and the default chgtol), s0 fell from 1 to 0 about 10 ns into the precharge phase,
+  at the moment its input o0 fell, and three of 40 samples decoded 2 to 4 transitions off
+  (phase_tracking 4). We traced the ff converter deck of the CI run of b690207 again, with
+  chgtol 1e-15 and every sampler's inner nodes and outputs saved (outside the repository, same
+  figures as that CI run). In 100 sample clocks no sampler output moved while the clock was low.
+  Every change came 0.12 to 0.22 ns after a rising clock edge, and phase_tracking read 2. We take
+  the earlier loss of state to be the simulator's, from the latch charge that the default chgtol
+  let the step control ignore (Benches).
 - **Level shifter current.** Output inverters after the latch cost 0.5 uA per copy (a run of an
   earlier session whose bench was not recorded). The latch nodes now drive the sampler and the
   logic load directly.
@@ -66,42 +69,66 @@ the note names, in an earlier session of this issue whose logs are not kept.
   microsecond with gear integration at reltol 1e-4, which puts the converter bench near 30
   minutes. Each time point needs 6 to 7 Newton iterations whatever the tolerances, so the cost
   is the device evaluation. The ring, converter and transfer benches run gear at reltol 1e-3
-  (about 35 CPU-seconds per microsecond), the sample clocks start at 3 us, and the transfer bench
-  starts from a settled operating point.
+  (about 35 CPU-seconds per microsecond at the default chgtol), the sample clocks start at 3 us,
+  and the transfer bench starts from a settled operating point. With chgtol 1e-15 the core costs
+  76 CPU-seconds per microsecond at tt and 115 at ff (CI run of b690207), which puts the
+  converter bench over its line at every corner (README, CPU time).
 - **Logic co-simulation tripled the CPU time.** With any XSPICE device in the deck ngspice forces
   trtol to 1, and a 1.5 us run of the converter went from 9,100 to 31,200 time points. The
   converter and transfer decks restore it with `set xtrtol=7`, which brought that run from 148
   to 54 CPU-seconds.
-- **Random simulator stops (open).** ngspice stops with "timestep too small" in about one run in
-  five of the ring bench: in two CI runs of this issue, first the ff run and 4 of the 20 mismatch
-  runs at tt, then, with the delay cells of the Logic section, 4 other mismatch runs and not the ff run. The
-  converter bench stopped the same way at ff, 2.5 us into the run, and in the last CI run at ss
-  (11.9 us) and ff (3.8 us). The message names the well node or one of the well diode's junctions,
-  but these are only the first free node and the first junction diodes that ngspice checks. Most
-  stops fall 60 to 130 ps after a sample clock edge, and once a Newton iteration fails, ngspice's
-  OSDI interface starts the next try from the failed iterate (read in its source); in the two stops
-  read, that iterate had turned to NaN, so every smaller step failed too. Sets of the 23 ring decks
-  of one CI run, rerun here with one change each (copies outside the repository, not committed),
-  stopped as follows: the well diode removed 4, the end dummies removed 3, the sample clock held 2,
-  all three removed together 0; abstol 1e-12 4, rshunt 1e11 5, cshunt 1e-18 2, pivrel 0.1 3, the
-  KLU solver 7, a 100 ps maximum step 3 or more. chgtol 1e-15 (11 runs) and backward Euler (maxord
-  1: one ring run to 1 us, one converter run to 4.5 us) did not stop, at 2.5 and 3.4 times the CPU
-  time, over the lines set for the benches. Stress runs of the ring bench with a 50 MHz sample
-  clock (8 decks each) narrow it to the StrongARM latch: 2 of 8 stopped as built, 0 of 8 with the
-  five samplers replaced by 2 fF loads, 4 of 8 without the bypass NMOS and 5 of 8 without the SR
-  latch. A bench of one sampler with its clock inverter at ff, its input toggling every 31 to 42.5
-  ns (24 periods, outside the repository, 14 CPU-seconds a run), stops the same way in 6 of 24
-  runs, each time on the check of the vdd source's branch current. Tighter tolerance made it worse
-  (reltol 1e-4: 14 of 24); backward Euler gave 2, itl4 200 gave 1, the bypass gates driven from a
-  tie-off PMOS instead of vdd gave 3, and a copy of the model with GIDL switched off gave 7. That
-  points to a current that the model returns with more numerical noise than the convergence check
-  allows, not to a step-size problem, but the cause inside the latch is not found. rshunt 1e11 let
-  the ff converter run complete once, before the counter clock got its delay cells, and with them
-  it stopped again at 8.0 us, so the deck does not carry it. Every row whose run stops stays
-  pending with the figures of the corners that ran. An earlier note here blamed the well diode's
-  inner node for a cold stop at ss and set abstol to 1e-14 for it; at abstol 1e-12 the ss run of
-  the set above stopped too, as other runs stop at 1e-14, so that stop reads as the same effect,
-  and the note is withdrawn.
+- **Simulator stops at latch regeneration.** ngspice stopped with "timestep too small" in 4 of
+  the 20 mismatch runs of the ring bench (samples 7, 12, 13 and 14, at 2.424, 0.670, 0.803 and
+  0.570 us) and in the ss and ff converter runs (11.85 and 3.78 us). An earlier version of this
+  note called the stops random. They are not: a rerun of the same deck stops at the same time
+  point, so each stopping deck is a fixed test case. They are not kept in the repository; each
+  is made again by `signoff sim signoff/viswell.toml` on main at 393c2c7 (ring bench at tt,
+  mismatch samples 7, 12, 13 and 14; converter bench at ss and at ff).
+  - *What happens.* A diagnostic copy of the kit's PSP 103.6, compiled with OpenVAF outside the
+    repository, printed every device whose terminal voltages passed 3 V during a Newton
+    iteration. It reproduced the stop of sample 14 at 570.212 ns. The last accepted point lay
+    0.13 ns after the samplers' clock rose, where sampler 4's set_b and reset_b had begun to
+    split, and the next step tried was 74 ps. In the first iteration of that step the clock node
+    went to 11 V and sampler 4's nodes to 10 kV; four iterations later PSP returned NaN. Every
+    retry at a smaller step started from that NaN iterate, as ngspice restarts OSDI devices from
+    the failed iterate. Sample 13 showed the same in level shifter 2 at 802.96 ns, while its
+    cross-coupled pair flipped, with a 200 ps step. The message names the well node or the well
+    diode only because they are the first entries ngspice checks, and every entry is NaN by then.
+    A clean run also has iterates beyond 3 V, at about 1,000 time points in 3 us, and they
+    recover.
+  - *Cause.* The latch nodes of the samplers and level shifters swing a few femtocoulombs, below
+    ngspice's default chgtol of 10 fC, which floors the charge tolerance of the step control. The
+    step control therefore did not follow the latches, and a step could span many regeneration
+    time constants at the moment the regeneration starts. There the Jacobian of the regenerative
+    mode (C/h - gm) passes through zero, the Newton update is unbounded, and PSP has no voltage
+    limiting to stop it.
+  - *Fix.* `chgtol=1e-15` for every simulation, in `[spice] options` of the configuration. It
+    also sets the accuracy of the main figure: the tt ring bench (3 us version) read 117.76 MHz
+    at 0.55 V with the default, 118.47 MHz at 3e-15 and 118.48 MHz at 1e-15, so the default
+    carried 0.6% of integration error. The benches' abstol values of 1e-14 and 1e-15, left from
+    a withdrawn diagnosis, are gone; the leakage bench keeps its own for the current it reads.
+  - *Attempts*, each on the kept decks and then on whole runs:
+    1. chgtol 3e-15 (1.4 times the CPU time of the default). The four mismatch decks and the ss
+       and ff converter decks ran through. A ring run with 20 samples at each of tt, ss and ff
+       (60 decks, outside CI) still stopped in 4: ss sample 9 at 1.070 us (samplers, 0.26 ns
+       after the clock rose), ff sample 3 at 0.998 us (level shifter 3 flipping), ff sample 10
+       at 0.039 us and ff sample 15 at 1.013 us.
+    2. chgtol 1e-15 (1.8 times the CPU time of the default). All eight stopping ring decks ran
+       through, and so did the whole CI run of commit b690207: 33 simulations, every transistor
+       row met at tt, ss and ff and in all 20 mismatch samples.
+  - *Cost.* The ring bench now measures two periods in 75 ns windows instead of ten in 250 ns,
+    and the leakage bench five periods in 140 ns windows instead of ten in 250 ns. The converter
+    and transfer decks are unchanged.
+  - *Not changed.* The inner nodes of bias and ldo got their estimated wiring (1 to 2 fF each in
+    their schematics, which no LVS reads). The two series NMOS of each NAND in the sampler's SR
+    latch leave a node that only junctions hold while q is high and set_b low, as in any static
+    NAND. No wild iterate started there, so it stays. The drawn cells get their wiring from
+    extraction, so the ring, level shifter and sampler schematics carry no wire capacitors.
+  - *Earlier readings.* The previous version of this note tried abstol 1e-12, rshunt, cshunt,
+    pivrel, the KLU solver, a shorter maximum step, itl4, backward Euler and chgtol 1e-15, and
+    read a bench of one sampler that stopped on the vdd source's current check as numerical
+    noise in the model current. The diagnostic run above supersedes that reading: the current
+    check fails because every entry is NaN.
 - **Regulator bench stalled at ff.** With the level shifter outputs left unloaded, their edges
   shrank the time step at ff until gear stopped at the bias cell's vbp, whatever the tolerances.
   Each output now carries its wire and the gates it drives in the core (5 fF on out, 3 fF on
@@ -115,3 +142,4 @@ the note names, in an earlier session of this issue whose logs are not kept.
   85 C, and tightening reltol to 1e-5 alone still gave 0.6 nA. Runs with 20 ps steps read
   20 to 40 pA with either sign, so the error is the integration of the well's kickback charge.
   The leakage bench holds the step to 20 ps over three input points.
+
