@@ -6,10 +6,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM_RTL := rtl/reset_sync.sv rtl/gray_counter.sv rtl/phase_decode.sv rtl/viswell_logic.sv rtl/viswell_cosim.sv
 COSIM := build/cosim/viswell_cosim.so
+DRAWN := ring level_shifter sampler
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS := $(DRAWN:%=build/layout/%.gds)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist cosim check test signoff sim test-logic clean
+.PHONY: all netlist cosim layout extract rules check test signoff sim test-logic mc crossings clean
 
 all: netlist cosim
 
@@ -28,13 +31,35 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 $(COSIM): $(COSIM_RTL) sim/cosim/build.sh
 	sim/cosim/build.sh
 
+# LAYOUT
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+
+rules: $(GDS)
+	python3 layout/rules.py $(GDS)
+
+# Each drawn cell alone (DRC, LVS, extraction, its own row), then the ring benches on the
+# extracted core.
+extract: all layout
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
+	$(MAKE) rules
+	signoff sim signoff/viswell.toml ring leakage --samples 0 --out build/extracted_core
+
 test-logic:
 	tests/cases/logic/run.sh
 
 # THE TEST COMMAND
-check: all
-	python3 -m pytest -q tests
-	signoff run signoff/viswell.toml
+# Every part runs, and any failure fails the target at the end.
+check: all layout
+	status=0; \
+	python3 -m pytest -q tests || status=1; \
+	python3 layout/rules.py $(GDS) || status=1; \
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; \
+	signoff run signoff/viswell.toml || status=1; \
+	exit $$status
 
 sim:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -43,6 +68,35 @@ sim:
 	  { echo "VIN=$(VIN) is outside the allowed 0 to 1.32 V (a number in volts)" >&2; exit 2; }
 	$(MAKE) all
 	signoff sim signoff/viswell.toml converter --corner $(CORNER) --at vin=$(VIN)
+
+# MISMATCH RUN
+# Outside CI: 100 fixed-seed samples of the ring and sampler benches at tt.
+MC_SAMPLES := 100
+MC_SEED := 1
+MC_JOBS ?= 8
+
+mc: all
+	-signoff sim signoff/viswell.toml ring sampler --corner tt --samples $(MC_SAMPLES) \
+	  --seed $(MC_SEED) -j $(MC_JOBS) --out build/mc
+	python3 benches/mc.py build/mc/spec ring sampler --run "$(MC_SAMPLES) samples at tt with seed \
+	  $(MC_SEED) (sample numbers from 10001), extracted ring, level shifters and samplers, \
+	  \`signoff sim\` on $$(date -u +%F) at $$(git describe --always --dirty)." > build/mc/summary.md
+	cp build/mc/summary.md doc/mismatch.md
+
+# CROSSINGS
+# Outside CI, once: the four crossings of sim/crossings.toml on each block's shortest bench, the
+# start-up with the input at 0 V at the three corners (review R8), and the level shifter alone
+# at ss with 1.32 V (review R7). Failures are kept in the logs for doc/crossings.md.
+CROSSINGS := ss_high_vdd,ff_low_vdd,ff_slow_rc,ss_fast_rc
+CROSS_JOBS ?= 8
+
+crossings: all layout
+	-signoff sim sim/crossings.toml ring leakage regulator sampler startup --corner $(CROSSINGS) \
+	  --samples 0 -j $(CROSS_JOBS) --out build/crossings
+	-signoff sim sim/crossings.toml startup --corner tt,ss,ff --samples 0 -j $(CROSS_JOBS) \
+	  --out build/crossings_startup
+	-signoff sim signoff/level_shifter.toml level_shifter_delay --corner ss --at vdd=1.32 \
+	  --samples 0 --out build/crossings_shifter
 
 clean:
 	rm -rf build

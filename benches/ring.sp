@@ -5,6 +5,7 @@
 .csparam npoints=12
 .csparam window={window}
 .csparam vmid={vref/2}
+.csparam vhalf={vdd/2}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -30,7 +31,8 @@ xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
 
 .control
 set num_threads=1
-save v(xcore.p0)
+save v(xcore.p0) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.o0) v(xcore.o1)
+save v(xcore.o2) v(xcore.o3) v(xcore.o4)
 tran 200p 900n
 
 * FREQUENCY PER WINDOW
@@ -64,14 +66,46 @@ while k < npoints
   end
   let k = k + 1
 end
+* PHASE DELAYS
+* Ring phase at vring/2 to its level shifter's output at vdd/2, each edge, in the first window.
+let rise = vector(5)
+let fall = vector(5)
+let k = 0
+foreach phase 0 1 2 3 4
+  let tp = 0
+  let to = 0
+  meas tran tp when v(xcore.p$phase)=$&vmid rise=1 td=15n
+  meas tran to when v(xcore.o$phase)=$&vhalf rise=1 td=$&tp
+  let rise[k] = to - tp
+  if tp = 0 | to <= tp
+    let missing = missing + 1
+  end
+  let tp = 0
+  let to = 0
+  meas tran tp when v(xcore.p$phase)=$&vmid fall=1 td=15n
+  meas tran to when v(xcore.o$phase)=$&vhalf fall=1 td=$&tp
+  let fall[k] = to - tp
+  if tp = 0 | to <= tp
+    let missing = missing + 1
+  end
+  let k = k + 1
+end
+let phase_delay_ps = mean(rise) / 2 * 1e12 + mean(fall) / 2 * 1e12
+let phase_spread_ps = vecmax(rise) - vecmin(rise)
+if vecmax(fall) - vecmin(fall) > phase_spread_ps
+  let phase_spread_ps = vecmax(fall) - vecmin(fall)
+end
+let phase_spread_ps = phase_spread_ps * 1e12
+
 let f_lo_mhz = freq[0] / 1e6
 let f_hi_mhz = freq[npoints - 1] / 1e6
 let slope_hi_mhz_per_v = (freq[npoints - 2] - freq[npoints - 1]) / 0.05 / 1e6
-* A window without two periods leaves the figures unprinted, so the rows fail.
+* A window without two periods, or a phase without its edges, leaves the figures unprinted, so
+* the rows fail.
 if missing > 0
   echo "ring stopped in $&missing windows"
 else
-  print f_lo_mhz f_hi_mhz slope_hi_mhz_per_v span_ratio monotonic
+  print f_lo_mhz f_hi_mhz slope_hi_mhz_per_v span_ratio monotonic phase_delay_ps phase_spread_ps
 end
 .endc
 .end

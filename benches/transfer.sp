@@ -2,8 +2,8 @@
 .include $ROOT/netlist/core.spice
 .include $ROOT/netlist/viswell.spice
 
-* Supplies start settled, so the sample clocks can start after 1 us.
-.param tclock=1u
+* Supplies start settled, so the sample clocks can start after 0.5 us.
+.param tclock=0.5u
 .param tstep=2u
 .csparam tclock={tclock}
 .csparam tstep={tstep}

@@ -4,8 +4,8 @@ Design review
 The plan was read against the specification before any design work, and the findings below are
 the faults that were shown with a failing case. A second reading of the plan added the cases
 S1 and S2. The failing cases are the plan's figures, worked out by reading it, not simulated
-here. A review of the first cut added D1 and D2, each with a run of its own. Each row names the
-run that now covers the case.
+here. A review of the first cut added D1 and D2, each with a run of its own, and the sampler bench
+found D3. Each row names the run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +114,14 @@ run that now covers the case.
        clock was low in 100 sample clocks, and phase_tracking read 2. The earlier loss of state
        is taken to be numerical (D1).
      - ``converter`` bench at ff, project row phase_tracking.
+   * - D3
+     - The sampler needed 165 mV to flip from either held state (330 mV of hysteresis, schematic at
+       tt), and the drawn cell read 51 mV of offset at tt and 111 mV at ss with a 2.19 ns decision
+       at ss.
+     - serious for the drawn core
+     - Identical inverters buffer set_b and reset_b ahead of a NOR SR latch, so the latch nodes
+       see equal loads in either state, and the tail and input devices are 1 um wide. Extracted,
+       the offset is 3.1 to 8.9 mV, the hysteresis below 0.2 mV and the decision 0.46 to 1.81 ns
+       (design notes, Level shifter and sampler).
+     - ``sampler`` bench: project rows sampler_offset and sampler_decision at every corner and
+       in 20 mismatch samples, the drawn cell's row decision_time, and ``make mc``.

@@ -40,7 +40,8 @@ xb3 nc_b3 o3 vddd vss sg13g2_dlygate4sd3_1
 xb4 nc_b4 o4 vddd vss sg13g2_dlygate4sd3_1
 
 * ESTIMATED WIRE LOADS
-* Wire capacitance is a parasitic, not a kit capacitor. Each estimate goes when the core is drawn.
+* Wire capacitance is a parasitic, not a kit capacitor. The drawn cells bring their own wiring
+* from extraction; these stand for the wires between them until the core's top level is drawn.
 cw_p0 p0 vss 1.5f
 cw_p1 p1 vss 1.5f
 cw_p2 p2 vss 1.5f

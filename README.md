@@ -26,6 +26,18 @@ sample. A sinc2 decimator to a 10 kS/s word follows in a later step.
 | converter, analog part | `netlist/viswell.spice` | vdd vddd vss vin vref clk ring_clk s0 s1 s2 s3 s4 |
 | logic | `rtl/viswell_logic.sv` | clk rst_n ring_clk sample[4:0] -> phase count valid |
 
+The ring, the level shifter and the sampler are drawn by the Magic Tcl scripts in `layout/`, each
+checked alone by its configuration in `signoff/` (DRC, LVS, capacitance extraction and one row of
+its own), and every bench simulates them from their extraction. The core's top level, which will
+place the five shifters and samplers with equal phase wires, is not drawn yet, so
+`netlist/core.spice` keeps estimated loads for the wires between the cells.
+
+| cell | size | own row, extracted |
+|---|---|---|
+| ring | 15.9 x 5.9 um | free-running frequency at mid-scale, 60 to 150 MHz |
+| level shifter | 2.8 x 6.0 um | delay in to out, at most 1 ns |
+| sampler | 14.0 x 8.15 um | decision 10 mV past its threshold, at most 2 ns |
+
 The regulator's feedback input `fb` is its own port so that the regulator bench can break the loop
 at a gate. The converter ties it to vring. `vddd` feeds the kit cells that stand for the logic's
 input pins, so the analog supply current excludes them.
@@ -66,20 +78,30 @@ built yet and stand in `signoff/pending`.
 
 ```
 make sim CORNER=tt VIN=0.825   # whole converter, 100 sample clocks, DC input (CORNER tt, ss or ff)
-make check                     # the test command: pytest, then signoff run signoff/viswell.toml
+make check                     # the test command, below
+make layout extract            # GDS under build/layout, each drawn cell signed off alone, the
+                               # ring and leakage benches on the extracted core
+make mc                        # 100 mismatch samples of the ring and sampler benches at tt
+make crossings                 # the crossing corners of sim/crossings.toml
 ```
 
 `make sim` stops with a message for any other corner or for VIN outside 0 to 1.32 V. `make check`
-builds the netlists and the co-simulation library first. CI runs `.ci/run`, which installs what
-the project uses, runs `make check` and prints `signoff/pending`.
+builds the netlists, the co-simulation library and the layouts, then runs pytest, our own check
+of the latch-up rule LU.b and the wide-line spacing rules on the drawn GDS (`layout/rules.py`),
+`signoff run` on each drawn cell's configuration and `signoff run signoff/viswell.toml`. It runs
+every part and fails at the end if any failed. CI runs `.ci/run`, which installs what the project
+uses, runs `make check` and prints `signoff/pending`. `make mc` writes its tables to
+`doc/mismatch.md`, and `doc/crossings.md` records the crossings.
 
 ## Tools
 
 - `signoff`, the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
   means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 models (`$PDK_ROOT/ihp-sg13g2`), xschem for the netlists.
+- Magic with the kit's technology for the layouts. `signoff` brings KLayout's DRC and Netgen's
+  LVS.
 - Verilator (through ngspice's `vlnggen` and d_cosim), Icarus Verilog and Yosys for the logic.
-- Python 3 with numpy and pytest.
+- Python 3 with numpy, pytest and the klayout module.
 
 ## CPU time
 

@@ -36,6 +36,33 @@ the note names, in an earlier session of this issue whose logs are not kept.
   Every change came 0.12 to 0.22 ns after a rising clock edge, and phase_tracking read 2. We take
   the earlier loss of state to be the simulator's, from the latch charge that the default chgtol
   let the step control ignore (Benches).
+- **Sampler hysteresis of 330 mV.** The sampler bench (schematic, `signoff sim` at tt) finds the
+  input that flips the latch by bisection from each held state. It read +165 mV to set q from 0
+  and -165 mV to clear it from 1. The NAND SR latch loaded set_b and reset_b unequally, depending
+  on its state: the NMOS of the NAND whose output was low had a full channel under its gate,
+  while its partner's source floated, so the side that would flip the latch was the slower one. A
+  copy without the SR latch resolved 20 mV both ways. The drawn cell showed the same sensitivity
+  to its wiring, with a 51 mV offset at tt and 111 mV at ss from a fraction of a fF of
+  imbalance, and a 2.19 ns decision at ss (`signoff run signoff/sampler.toml`, extracted).
+  Two identical 0.15 um inverters now buffer set_b and reset_b, so both latch nodes see the
+  same load whatever the latch holds, and a NOR SR latch takes their outputs. The tail and input
+  devices went from 0.3 to 1 um, because at ss both inputs sit near mid-rail, close to the input
+  pair's threshold. The schematic now reads 0.06 mV of hysteresis (the bisection's step) at
+  every corner and decides in 0.45, 1.20 and 0.29 ns at tt, ss and ff. Extracted, the offset is
+  3.5, 8.9 and 3.1 mV and the decision 0.74, 1.81 and 0.46 ns.
+- **Sampler offset from clock coupling.** After the resize, the drawn sampler still read 22 mV
+  of offset at ss. set_b coupled about 28 aF more to clk than reset_b, through a clk route on the
+  centre line and a Metal3 crossing. Two clk spines, one on each side, and the cross on Metal1
+  brought it to 8.9 mV, with set_b at 2.170 fF against reset_b at 2.173 fF.
+- **Phase delays spread under mismatch (open).** The ring bench prints the delay from each ring
+  phase to its level shifter's output and the spread of the five. Without mismatch the spread is
+  12 ps (schematic, tt). In `make mc` (100 samples, extracted cells, doc/mismatch.md) it reads 72
+  to 460 ps, mean 232 ps, on a mean delay of 940 ps, against about 920 ps between ring
+  transitions at 0.55 V. The shifter's latch is built of 0.15 um devices and limited in current,
+  so its delay is slow and follows their mismatch. A static error in the phase spacing moves the
+  decoded phase of single samples and leaves the mean count alone, and the decode tolerates one
+  bubble. phase_tracking is not yet run under mismatch, so the effect stays unmeasured and the
+  finding stands in the pending list.
 - **Level shifter current.** Output inverters after the latch cost 0.5 uA per copy (a run of an
   earlier session whose bench was not recorded). The latch nodes now drive the sampler and the
   logic load directly.
@@ -73,6 +100,22 @@ the note names, in an earlier session of this issue whose logs are not kept.
   and the transfer bench starts from a settled operating point. With chgtol 1e-15 the core costs
   76 CPU-seconds per microsecond at tt and 115 at ff (CI run of b690207), which puts the
   converter bench over its line at every corner (README, CPU time).
+- **Converter bench over its CPU line.** With chgtol 1e-15 the converter bench took 1044, 925
+  and 1588 CPU-seconds at tt, ss and ff in the CI run of b690207, against a line of 900. Three
+  attempts on the ff deck of that run, each run alone with ngspice outside signoff beside other
+  jobs on this machine:
+  1. reltol 2e-3 in place of 1e-3 cut the cost per microsecond by about 30%, but the run stopped
+     with "timestep too small" at 5.416 us in the well diode.
+  2. Trapezoidal integration in place of gear took 973 CPU-seconds, 39% less, with every
+     converter figure within 0.6% of the gear run (ring 133.4 against 134.1 MHz) and
+     phase_tracking 2. Still over the line at ff, and not yet shown over a whole run, so the
+     benches keep gear.
+  3. The KLU solver had used 1630 CPU-seconds before the run was stopped by hand, more than the
+     default solver for the whole run.
+  The 100 sample clocks alone are 10 us of simulation, over 1,100 CPU-seconds at ff, so the line
+  is out of reach for this deck at this accuracy. cpu_converter stays in the pending list. The
+  transfer bench (642 CPU-seconds at tt against 600) now starts its sample clocks at 0.5 us
+  instead of 1 us, 0.5 us of its 7.6 us.
 - **Logic co-simulation tripled the CPU time.** With any XSPICE device in the deck ngspice forces
   trtol to 1, and a 1.5 us run of the converter went from 9,100 to 31,200 time points. The
   converter and transfer decks restore it with `set xtrtol=7`, which brought that run from 148
@@ -143,3 +186,21 @@ the note names, in an earlier session of this issue whose logs are not kept.
   20 to 40 pA with either sign, so the error is the integration of the well's kickback charge.
   The leakage bench holds the step to 20 ps over three input points.
 
+## Layout
+
+- **Ring at 55 MHz after drawing.** A first floorplan ran every phase on its own Metal2 track
+  along the whole row, which put 2.3 fF of coupling between consecutive phases, and these switch
+  in opposite directions. The extracted ring ran at about 55 MHz at tt, so the ring_cell bench
+  found no second edge. Short Metal1 links from stage to stage, with only the p4 to p0 feedback
+  on Metal2, give 92.4 MHz extracted against 97.6 MHz schematic (`signoff run
+  signoff/ring.toml`). The feedback still gives p0 0.8 fF more than p1 to p4.
+- **Kit device generators with their default contacts.** Gate contacts at both ends and Via1 on
+  every terminal broke M1.b, M2.b, V1.b and the Metal1 and Metal2 minimum areas in the sampler.
+  The devices are now generated without contacts or vias, and the script draws them.
+- **Sampler slow after drawing.** A first sampler layout ran every net on Metal3 tracks with
+  Metal4 spines and put 9.6 fF of wiring on each latch node, and its extracted decision took
+  0.90 ns at tt and 1.55 ns at ss. Shared gate columns and short Metal2 cross links cut the
+  wiring to 2.2 fF.
+- **Magic's box left in a generated device cell.** In batch mode, after the device cells are
+  made, Magic kept its box in the last one, and getcell placed nothing. The scripts load the
+  top cell and reset the box before placing.
