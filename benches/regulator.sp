@@ -73,6 +73,8 @@ cfb vflt 0 10p
 
 .control
 set num_threads=1
+* The runs cap the step at 100 ps. At the 200 ps that tstep allows, a drawn level shifter's latch
+* could flip within one step, and the ff run stopped with "timestep too small" (design notes).
 let ntone = 8
 let order = vector(ntone) * 2 + 1
 let window = 1 / base
@@ -96,7 +98,7 @@ foreach well 0.55 1.1
   end
   alter vref pulse = [ $&vrefnom $&vrefstep 1 1n 1n 1 2 ]
   save vring fb vload#branch
-  tran 200p $&tonesoff
+  tran 200p $&tonesoff 0 100p
   meas tran vring_avg avg v(vring) from=$&tfirst to=$&tonesoff
   meas tran iload avg i(vload) from=$&tfirst to=$&tonesoff
   let load = iload * 1e6
@@ -152,7 +154,7 @@ foreach well 0.55 1.1
   end
   alter vref pulse = [ $&vrefnom $&vrefstep $&tjump 1n 1n 1 2 ]
   save vring vflt
-  tran 200p $&tstop
+  tran 200p $&tstop 0 100p
   let before = tjump - 200n
   let settled = tjump + 600n
   meas tran vlow avg v(vflt) from=$&before to=$&tjump

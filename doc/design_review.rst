@@ -38,8 +38,7 @@ found D3. Each row names the run that now covers the case.
        0.6 uA at 85 C.
      - serious if built so
      - The two end dummies have gate, source, drain and body on ``well``.
-     - ``leakage`` bench at 85 C at every corner, row input_current. The extracted ring follows
-       with its layout.
+     - ``leakage`` bench at 85 C at every corner, row input_current, on the extracted ring.
    * - R4
      - Ten single-threaded runs at 15 minutes each do not fit a 30-minute CI run.
      - serious for the CI aim
@@ -63,13 +62,17 @@ found D3. Each row names the run that now covers the case.
        NMOS that sees only 0.75 V.
      - minor
      - Series PMOS gated by the input limit the contention.
-     - Later run: crossing runs outside CI, recorded in the datasheet.
+     - ``make crossings`` at 2e1b2d2 (doc/crossings.md): the extracted shifter alone at ss,
+       -20 C and 1.32 V rises in 824 ps against its own 1 ns limit, and the ring and sampler
+       benches meet their rows at that crossing.
    * - R8
      - With the rail up and the input at 0 V behind 50 kOhm, about 2 uA leaves the input at
        85 C.
      - minor, outside the range
      - The datasheet states the sequencing and the current.
-     - Later run: one start-up run with the input at 0 V, then stepped into range.
+     - ``startup`` bench in ``make crossings`` at 2e1b2d2 (doc/crossings.md): up to 1.35 uA
+       leaves the input at ff and 85 C with the well at 67 mV, and the ring settles within 1%
+       238 to 406 ns after the input steps to 0.55 V.
    * - R9
      - Scaling from tt puts the tuning ratio near 0.86 at ff and 85 C.
      - minor
@@ -104,7 +107,9 @@ found D3. Each row names the run that now covers the case.
        did not follow them, and the unlimited Newton update of the kit's PSP went to NaN.
        ``chgtol=1e-15`` in ``[spice] options`` for every simulation (design notes, Benches).
      - The stopping decks, made again from main at 393c2c7, and the whole ``signoff run`` of the
-       CI run of b690207, in which all 33 simulations finish.
+       CI run of b690207, in which all 33 simulations finish. With the drawn cells the regulator
+       deck stopped at ff in the CI run of 2e1b2d2 and now caps its step at 100 ps (design
+       notes, Benches); the CI run that follows covers it.
    * - D2
      - In a run of the ff converter deck cut at 7.9 us, with the default chgtol and rshunt 1e11,
        sampler s0 fell from 1 to 0 during precharge and phase_tracking read 4 transitions.

@@ -44,35 +44,45 @@ input pins, so the analog supply current excludes them.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists of the leaf cells with the kit's
-models, estimated wire loads in the two netlists above), printed by `signoff run
-signoff/viswell.toml` in the CI run of commit b690207 (`.ci/run` on a clean clone, 2026-12-25),
-in which every one of the 33 simulations finished. The corners are tt (1.2 V, 27 C), ss (1.08 V,
--20 C, slow resistors and capacitors) and ff (1.32 V, 85 C, fast resistors and capacitors).
+The figures below come from `signoff run signoff/viswell.toml` in the CI run of commit 2e1b2d2
+(`.ci/run` on a clean clone, 2026-12-25). The ring, level shifters and samplers are simulated
+from their capacitance extraction, and bias and ldo from the schematic, with estimated loads for
+the wires between cells. In that run the regulator bench stopped at ff with "timestep too small"
+(design notes, Benches), so its figures are from `signoff sim signoff/viswell.toml regulator`
+on the tree of the next commit, which caps that bench's step at 100 ps, and that commit's CI run
+repeats them. The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow resistors and
+capacitors) and ff (1.32 V, 85 C, fast resistors and capacitors).
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| tuning_span | at most 0.88 | 0.705 | 0.663 | 0.740 | ring |
+| tuning_span | at most 0.88 | 0.697 | 0.656 | 0.736 | ring |
 | tuning_monotonic | 1 | 1 | 1 | 1 | ring |
-| tuning_span_mismatch | at most 0.88 in 20 samples at tt | 0.703 to 0.706 | | | ring |
+| tuning_span_mismatch | at most 0.88 in 20 samples at tt | 0.694 to 0.700 | | | ring |
 | tuning_monotonic_mismatch | 1 in 20 samples at tt | 1 in all 20 | | | ring |
-| input_current, 85 C | at most 5 nA | 0.063 nA | 0.067 nA | 0.108 nA | leakage |
-| supply_current | at most 30 uA, tt | 13.01 uA | | | converter |
-| regulator_phase_margin | at least 50 deg | 69.3 deg | 74.7 deg | 63.4 deg | regulator |
-| startup_rail | at most 10 us | 1.94 us | 2.33 us | 1.94 us | converter |
-| startup_oscillation | at most 10 us | 1.71 us | 2.11 us | 1.65 us | converter |
+| input_current, 85 C | at most 5 nA | 0.106 nA | 0.049 nA | 0.100 nA | leakage |
+| supply_current | at most 30 uA, tt | 15.62 uA | | | converter |
+| regulator_phase_margin | at least 50 deg | 69.8 deg | 75.0 deg | 63.7 deg | regulator |
+| startup_rail | at most 10 us | 1.94 us | 1.96 us | 1.94 us | converter |
+| startup_oscillation | at most 10 us | 1.65 us | 1.86 us | 1.67 us | converter |
 | startup_reference | at most 10 us | 1.68 us | 1.64 us | 1.77 us | converter |
-| conversion | at most 1% | 0.013% | 0.006% | 0.004% | converter |
-| conversion_typical | at most 0.88, tt | 0.710 | | | transfer |
+| conversion | at most 1% | 0.006% | 0.007% | 0.012% | converter |
+| conversion_typical | at most 0.88, tt | 0.702 | | | transfer |
 | phase_tracking (project row) | at most 2 transitions | 1 | 1 | 2 | converter |
-| rail_ripple (project row) | at most 5 mV | 0.66 mV | 0.42 mV | 0.77 mV | converter |
+| rail_ripple (project row) | at most 5 mV | 0.75 mV | 0.54 mV | 1.01 mV | converter |
+| sampler_offset (project row) | at most 50 mV in 20 samples at tt | 1.3 to 59.6 mV, 2 over | | | sampler |
+| sampler_decision (project row) | at most 2 ns in 20 samples at tt | 0.72 to 0.78 ns | | | sampler |
 
-Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 118.3 and 83.5 MHz, ss
-90.3 and 59.9, ff 154.3 and 114.2), the overshoot after a 10 mV vref step (tt 1.2%, ss 0.07%, ff
-3.7%), the supply current at ss and ff (7.8 and 26.2 uA) and the mean count per sample in the
-transfer bench (118.9, 100.3 and 84.4 at 0.55, 0.825 and 1.1 V). The rows gain, agreement,
-logic_bench, logic_reset and the three flow rows, and the stretch rows inl and code_noise, are not
-built yet and stand in `signoff/pending`.
+Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 108.6 and 75.7 MHz, ss
+81.8 and 53.7, ff 143.0 and 105.2), the overshoot after a 10 mV vref step (tt 1.2%, ss 0.08%, ff
+4.4%), the supply current at ss and ff (9.7 and 30.7 uA) and the mean count per sample in the
+transfer bench (109.1, 91.4 and 76.6 at 0.55, 0.825 and 1.1 V). The drawn ring runs about 8%
+slower than its schematic (108.6 against 118.3 MHz at 0.55 V and tt), and the supply current at
+tt rose from 13.0 to 15.6 uA with the redrawn sampler and the extracted wiring, which were not
+measured apart.
+sampler_offset misses in 2 of its 20 samples and stands in `signoff/pending`, and so do the rows
+gain, agreement, logic_bench, logic_reset and the three flow rows, and the stretch rows inl and
+code_noise, which are not built yet. The mismatch run of `make mc` is in doc/mismatch.md and the
+crossings in doc/crossings.md.
 
 ## Commands
 
@@ -105,25 +115,27 @@ uses, runs `make check` and prints `signoff/pending`. `make mc` writes its table
 
 ## CPU time
 
-Seconds of one run of each bench in the CI run of commit b690207, one ngspice thread each, taken
+Seconds of one run of each bench in the CI run of commit 2e1b2d2, one ngspice thread each, taken
 from the times at which signoff wrote each run's deck and its log (on this 8-core machine, with at
-most eight runs side by side, where a run's CPU time was within 2% of its wall time). The line is
-each bench's budget in the architecture.
+most eight runs side by side, where a run's CPU time stayed within 2% of its wall time). The
+regulator's are from the `signoff sim` run named above, three runs side by side. The line is each
+bench's budget in the architecture.
 
 | bench | tt | ss | ff | line |
 |---|---|---|---|---|
-| ring | 70 | 64 | 101 | 120 |
-| ring, each of the 20 mismatch samples | 66 to 71 | | | 120 |
-| leakage, 85 C | 85 | 72 | 116 | 180 |
-| regulator | 108 | 86 | 158 | 180 |
-| converter | 1044 | 925 | 1588 | 900 |
-| transfer | 642 | | | 600 |
+| ring | 63 | 63 | 108 | 120 |
+| ring, each of the 20 mismatch samples | 65 to 73 | | | 120 |
+| leakage, 85 C | 96 | 78 | 132 | 180 |
+| regulator | 115 | 108 | 145 | 180 |
+| sampler, each of the 20 mismatch samples | 10 to 12 | | | 180 |
+| converter | 1007 | 1008 | 1792 | 900 |
+| transfer | 602 | | | 600 |
 
-The converter bench is over its line at every corner and the transfer bench at tt; they stay in
-`signoff/pending` under cpu_converter and cpu_transfer. Both pay for the charge tolerance that
-ends the simulator stops (design notes, Benches): the core costs about 76 CPU-seconds per
-simulated microsecond at tt and 115 at ff. The whole spec check took 31 minutes of wall time, and so
-did the CI run as a whole.
+The converter bench is over its line at every corner and the transfer bench at tt by 2 seconds;
+they stay in `signoff/pending` under cpu_converter and cpu_transfer. Both pay for the charge
+tolerance that ends the simulator stops (design notes, Benches): the core costs about 73
+CPU-seconds per simulated microsecond at tt and 130 at ff. The spec check of that CI run took
+34 minutes of wall time and its planted faults 9 more, and the CI run as a whole took 44 minutes.
 
 ## Open items
 

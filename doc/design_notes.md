@@ -56,7 +56,8 @@ the note names, in an earlier session of this issue whose logs are not kept.
   brought it to 8.9 mV, with set_b at 2.170 fF against reset_b at 2.173 fF.
 - **Phase delays spread under mismatch (open).** The ring bench prints the delay from each ring
   phase to its level shifter's output and the spread of the five. Without mismatch the spread is
-  12 ps (schematic, tt). In `make mc` (100 samples, extracted cells, doc/mismatch.md) it reads 72
+  12 ps on the schematic and 144 ps with the drawn cells at tt (CI run of 2e1b2d2), where p0
+  carries the ring's feedback wire. In `make mc` (100 samples, extracted cells, doc/mismatch.md) it reads 72
   to 460 ps, mean 232 ps, on a mean delay of 940 ps, against about 920 ps between ring
   transitions at 0.55 V. The shifter's latch is built of 0.15 um devices and limited in current,
   so its delay is slow and follows their mismatch. A static error in the phase spacing moves the
@@ -159,6 +160,15 @@ the note names, in an earlier session of this issue whose logs are not kept.
     2. chgtol 1e-15 (1.8 times the CPU time of the default). All eight stopping ring decks ran
        through, and so did the whole CI run of commit b690207: 33 simulations, every transistor
        row met at tt, ss and ff and in all 20 mismatch samples.
+    3. With the drawn cells extracted (CI run of 2e1b2d2), the regulator deck stopped at ff at
+       0.2196 us of its loop-gain run at 1.1 V input ("trouble with node xbias.vbp", which is only
+       the first entry checked), and a rerun stopped at the same point. A copy that ran only that
+       loop-gain run with every node saved stopped at 0.8346 us. Its last accepted points were
+       steps of 200 ps, the deck's tstep, across a flip of level shifter 3, so the step control
+       again did not follow a latch, here the extracted shifter's. On the whole deck chgtol
+       1e-16 ran through (268 CPU-seconds), and so did a maximum step of 100 ps (143) or 50 ps
+       (189). The regulator bench now caps its step at 100 ps. The other benches keep 200 ps and
+       finished in that run; the same can happen in them, and a cap there has not been measured.
   - *Cost.* The ring bench now measures two periods in 75 ns windows instead of ten in 250 ns,
     and the leakage bench five periods in 140 ns windows instead of ten in 250 ns. The converter
     and transfer decks are unchanged.
