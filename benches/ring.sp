@@ -37,7 +37,7 @@ tran 200p 900n
 
 * FREQUENCY PER WINDOW
 * Two periods from 15 ns into each window. The well settles in about 5 ns, and the slowest ring
-* (ss at 1.1 V, 60 MHz) still fits three periods before the next step.
+* (ss at 1.1 V, 54 MHz with the drawn cells) still fits three periods before the next step.
 let freq = vector(npoints)
 let missing = 0
 let k = 0

@@ -42,9 +42,12 @@ found D3. Each row names the run that now covers the case.
    * - R4
      - Ten single-threaded runs at 15 minutes each do not fit a 30-minute CI run.
      - serious for the CI aim
-     - Converter and transfer benches are held under 10 CPU-minutes, the transfer bench starts
-       from a settled operating point, and the sample clocks start at 3 us.
-     - CPU time of every bench at every corner in the README.
+     - The transfer bench starts from a settled operating point with its sample clocks at
+       0.5 us, and the converter's sample clocks start at 3 us. Not yet met: with the charge
+       tolerance of D1 the converter bench takes 1,800 CPU-seconds at ff against its line of 900,
+       the transfer bench 605 against 600, and the CI run 45 minutes (pending list, cpu_converter
+       and cpu_transfer).
+     - CPU time of every bench at every corner in the README, from the CI run of 2e1b2d2.
    * - R5
      - The square-root law leaves about 7.5% of full scale after two-point trim against the 4%
        of the INL stretch row.

@@ -1,9 +1,9 @@
 # Design notes
 
 Each failure met while building the converter, with its cause and its fix. Simulated figures are
-from the schematic unless a note says extracted; none is from the model. Where a note does not name its run,
-the figure was printed by `signoff sim signoff/viswell.toml BENCH --corner CORNER` of the bench
-the note names, in an earlier session of this issue whose logs are not kept.
+from the schematic unless a note says extracted; none is from the model. Where a note of the first
+cut does not name its run, the figure was printed by `signoff sim signoff/viswell.toml BENCH
+--corner CORNER` of the bench the note names, in an earlier session whose logs are not kept.
 
 ## Ring
 
@@ -51,7 +51,7 @@ the note names, in an earlier session of this issue whose logs are not kept.
   every corner and decides in 0.45, 1.20 and 0.29 ns at tt, ss and ff. Extracted, the offset is
   3.5, 8.9 and 3.1 mV and the decision 0.74, 1.81 and 0.46 ns.
 - **Sampler offset from clock coupling.** After the resize, the drawn sampler still read 22 mV
-  of offset at ss. set_b coupled about 28 aF more to clk than reset_b, through a clk route on the
+  of offset at ss (`signoff run signoff/sampler.toml` on that draft, extracted). set_b coupled about 28 aF more to clk than reset_b, through a clk route on the
   centre line and a Metal3 crossing. Two clk spines, one on each side, and the cross on Metal1
   brought it to 8.9 mV, with set_b at 2.170 fF against reset_b at 2.173 fF.
 - **Phase delays spread under mismatch (open).** The ring bench prints the delay from each ring
@@ -201,7 +201,7 @@ the note names, in an earlier session of this issue whose logs are not kept.
 - **Ring at 55 MHz after drawing.** A first floorplan ran every phase on its own Metal2 track
   along the whole row, which put 2.3 fF of coupling between consecutive phases, and these switch
   in opposite directions. The extracted ring ran at about 55 MHz at tt, so the ring_cell bench
-  found no second edge. Short Metal1 links from stage to stage, with only the p4 to p0 feedback
+  found no second edge (`signoff run signoff/ring.toml` on that draft, whose log is not kept). Short Metal1 links from stage to stage, with only the p4 to p0 feedback
   on Metal2, give 92.4 MHz extracted against 97.6 MHz schematic (`signoff run
   signoff/ring.toml`). The feedback still gives p0 0.8 fF more than p1 to p4.
 - **Kit device generators with their default contacts.** Gate contacts at both ends and Via1 on
@@ -209,7 +209,8 @@ the note names, in an earlier session of this issue whose logs are not kept.
   The devices are now generated without contacts or vias, and the script draws them.
 - **Sampler slow after drawing.** A first sampler layout ran every net on Metal3 tracks with
   Metal4 spines and put 9.6 fF of wiring on each latch node, and its extracted decision took
-  0.90 ns at tt and 1.55 ns at ss. Shared gate columns and short Metal2 cross links cut the
+  0.90 ns at tt and 1.55 ns at ss (`signoff run signoff/sampler.toml` on that draft, with the
+  bench of that time, whose logs are not kept). Shared gate columns and short Metal2 cross links cut the
   wiring to 2.2 fF.
 - **Magic's box left in a generated device cell.** In batch mode, after the device cells are
   made, Magic kept its box in the last one, and getcell placed nothing. The scripts load the
