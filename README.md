@@ -135,7 +135,9 @@ The converter bench is over its line at every corner and the transfer bench at t
 they stay in `signoff/pending` under cpu_converter and cpu_transfer. Both pay for the charge
 tolerance that ends the simulator stops (design notes, Benches): the core costs about 73
 CPU-seconds per simulated microsecond at tt and 130 at ff. The spec check of that CI run took
-34 minutes of wall time and its planted faults 9 more, and the CI run as a whole took 44 minutes.
+34 minutes of wall time and its planted faults 9 more, and the CI run as a whole took 44 minutes. In the
+CI run of 191668b the same ff converter run took 2,017 seconds and the CI run 51 minutes, so the
+converter's time-out stands at 45 minutes.
 
 ## Open items
 
