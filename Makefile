@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM_RTL := rtl/reset_sync.sv rtl/gray_counter.sv rtl/phase_decode.sv rtl/viswell_logic.sv rtl/viswell_cosim.sv
 COSIM := build/cosim/viswell_cosim.so
-DRAWN := ring level_shifter sampler
+DRAWN := ring level_shifter sampler core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := $(DRAWN:%=build/layout/%.gds)
 
@@ -33,6 +33,9 @@ $(COSIM): $(COSIM_RTL) sim/cosim/build.sh
 
 # LAYOUT
 layout: $(GDS)
+
+# The core places the three drawn cells from their GDS.
+build/layout/core.gds: $(filter-out build/layout/core.gds,$(GDS))
 
 build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null

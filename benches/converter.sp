@@ -20,7 +20,9 @@ xdut vdd vddd 0 vin vref clk ring_clk s0 s1 s2 s3 s4 viswell
 
 .include $ROOT/benches/logic.inc
 
-.option method=gear reltol=1e-3
+* Trapezoidal integration takes about 40% fewer CPU-seconds than gear here, with counts within
+* one in a thousand of gear's (design notes, Benches).
+.option method=trap reltol=1e-3
 
 .control
 set num_threads=1

@@ -23,6 +23,11 @@ xclk clk clk_in vddd 0 sg13g2_inv_1
 
 xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
 
+* The ring's n-well holds only the ring PMOS and their dummies. The kit has no plain n-well to
+* substrate junction model, so the outer junction of its isolation box stands in, sized to the
+* estimated drawn well (12 um x 3 um).
+xwell well 0 ddnwpsub w=12u l=3u
+
 .ic v(xcore.p0)=0 v(xcore.p1)={vref} v(xcore.p2)=0
 * The step is held to 20 ps because the well's kickback charge is not integrated exactly. With
 * 200 ps steps the error alone reads 1.4 nA at tt and 85 C, and with 20 ps it falls to about 30 pA.

@@ -2,8 +2,8 @@
 .include $ROOT/netlist/core.spice
 .include $ROOT/netlist/viswell.spice
 
-* Supplies start settled, so the sample clocks can start after 0.5 us.
-.param tclock=0.5u
+* Supplies start settled, so the sample clocks start at 0.25 us, after the input filter settles.
+.param tclock=0.25u
 .param tstep=2u
 .csparam tclock={tclock}
 .csparam tstep={tstep}
@@ -25,7 +25,9 @@ xdut vdd vddd 0 vin vref clk ring_clk s0 s1 s2 s3 s4 viswell
 .include $ROOT/benches/logic.inc
 
 .ic v(xdut.xcore.p0)=0 v(xdut.xcore.p1)={vref} v(xdut.xcore.p2)=0
-.option method=gear reltol=1e-3
+* Trapezoidal integration takes about 40% fewer CPU-seconds than gear here, with counts within
+* one in a thousand of gear's (design notes, Benches).
+.option method=trap reltol=1e-3
 
 .control
 set num_threads=1

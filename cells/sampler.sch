@@ -6,7 +6,7 @@ S {}
 E {}
 T {StrongARM latch: evaluates while clk is high, all four internal nodes precharged to vdd while clk is low} -560 -560 0 0 0.3 0.3 {}
 T {set_b and reset_b each drive one inverter, and a NOR SR latch on set and reset holds q and qb through the precharge half of the period} -560 -530 0 0 0.3 0.3 {}
-T {inputs arrive at full vdd swing, so one input device is off at a clean sample and no offset budget applies} -560 -500 0 0 0.3 0.3 {}
+T {inputs arrive at full vdd swing, so one input device is off at a clean sample; the offset is still held to 50 mV in every mismatch sample} -560 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -800 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -800 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -800 -230 0 0 {name=p3 lab=clk}
@@ -20,23 +20,23 @@ C {lab_pin.sym} 20 270 0 0 {name=l2 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 330 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {tail 1u: the bench holds both inputs near mid-rail, where at ss, -20 C, 1.08 V the pair runs close to threshold; with 0.3u the drawn sampler took 2.3 ns to decide} 40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 150 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 150 0 0 {name=M1 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 150 0 0 {name=l5 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -180 120 0 0 {name=l6 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} -180 180 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -180 150 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=M2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 150 0 0 {name=l9 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 220 120 0 0 {name=l10 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 220 180 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 150 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {input pair 1u, same on both inputs: the gain ahead of the latch keeps a few aF of wiring imbalance on set_b and reset_b to about 10 mV of offset at ss, where 0.3u gave over 200 mV} 240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair 2u/0.26u for matching: at 1u/0.13u its mismatch gave 14 mV of the 23 mV offset sigma. The wider pair also draws more current at ss, where the inputs sit near threshold, and its gain keeps a few aF of wiring imbalance on set_b and reset_b to a few mV of offset} 240 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M3 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 0 0 0 {name=l13 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} -180 -30 0 0 {name=l14 sig_type=std_logic lab=set_b}
 C {lab_pin.sym} -180 30 0 0 {name=l15 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} -180 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M4 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l17 sig_type=std_logic lab=set_b}
 C {lab_pin.sym} 220 -30 0 0 {name=l18 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 220 30 0 0 {name=l19 sig_type=std_logic lab=mid_n}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 180 -150 0 0 {name=l25 sig_type=std_logic lab=set_b}
 C {lab_pin.sym} 220 -180 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -120 0 0 {name=l27 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 220 -150 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {latch 0.5u both types: regeneration at ss, -20 C, 1.08 V, where the latch common mode sits near both thresholds} 240 -190 0 0 0.2 0.2 {}
+T {latch NMOS 1u/0.26u: at 0.5u/0.13u their mismatch reached the input almost undivided and gave the largest share of the offset (18 mV sigma). The PMOS pair adds about 3 mV and stays at 0.5u for regeneration at ss, -20 C, 1.08 V} 240 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 -300 0 0 {name=l29 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -380 -330 0 0 {name=l30 sig_type=std_logic lab=vdd}
@@ -139,14 +139,15 @@ C {lab_pin.sym} 2020 30 0 0 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l148 sig_type=std_logic lab=vss}
 T {qb = NOR(set, q)} 1780 60 0 0 0.2 0.2 {}
 T {NOR sizes: two 0.3u PMOS in series pull up as one 0.15u device would, enough for one logic input and the other NOR. The feedback PMOS sits next to the output, so its stack node is already at vdd when the output has to rise.} 1280 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=MB1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=MB1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 300 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 270 0 0 {name=l78 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} -180 330 0 0 {name=l79 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -180 300 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MB2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MB2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 300 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 270 0 0 {name=l82 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 220 330 0 0 {name=l83 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 300 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {weak bypass, 0.15u/0.5u: an input that flips during evaluation would otherwise strand its side of the latch with no path to the tail and hold both outputs near 0.6 V for several ns at ss} -560 380 0 0 0.2 0.2 {}
+T {weak bypass: an input that flips during evaluation would otherwise strand its side of the latch with no path to the tail and hold both outputs near 0.6 V for several ns at ss} -560 380 0 0 0.2 0.2 {}
+T {0.3u/1u has the W/L of the former 0.15u/0.5u and about its drive. With its gate at vdd it carries a large part of the current, and at 0.15u/0.5u its mismatch gave 11 mV of offset sigma} -560 400 0 0 0.2 0.2 {}

@@ -9,10 +9,10 @@ proc device {name type width length} {
 }
 
 device sampler_n150 sg13_lv_nmos 0.15 0.13
-device sampler_n300 sg13_lv_nmos 0.3 0.13
-device sampler_n500 sg13_lv_nmos 0.5 0.13
 device sampler_n1000 sg13_lv_nmos 1.0 0.13
-device sampler_b150 sg13_lv_nmos 0.15 0.5
+device sampler_input sg13_lv_nmos 2.0 0.26
+device sampler_latch sg13_lv_nmos 1.0 0.26
+device sampler_bypass sg13_lv_nmos 0.3 1.0
 device sampler_p150 sg13_lv_pmos 0.15 0.13
 device sampler_p300 sg13_lv_pmos 0.3 0.13
 device sampler_p500 sg13_lv_pmos 0.5 0.13
@@ -82,10 +82,10 @@ proc polycontact {x y} {
 # Places a device with its centre at (x, y). orient is 0, h (mirrored left to right) or 90.
 proc place {cell x y orient} {
     set half(sampler_n150) {0.435 0.255}
-    set half(sampler_n300) {0.405 0.33}
-    set half(sampler_n500) {0.405 0.43}
     set half(sampler_n1000) {0.405 0.68}
-    set half(sampler_b150) {0.62 0.255}
+    set half(sampler_input) {0.47 1.18}
+    set half(sampler_latch) {0.47 0.68}
+    set half(sampler_bypass) {0.84 0.33}
     set half(sampler_p150) {0.745 0.46}
     set half(sampler_p300) {0.715 0.46}
     set half(sampler_p500) {0.715 0.56}
@@ -120,20 +120,20 @@ proc gatecontact {xg yedge xc yc} {
 # that it drives, so only the StrongARM cross links and the NOR feedback cross the axis.
 set rail_vss 0.25
 set gate_in 0.9                  ;# input gate contacts and the clk bar
-set row_in 1.9
-set tail 2.55                    ;# metal2 bar
-set mid 3.04                     ;# metal1 and metal2 run of mid_p and mid_n
-set row_n 3.6
-set cross_gate 4.15              ;# gate contacts of the cross-coupled pair
-set gap 4.4                      ;# the other gate contacts and the set and reset runs
-set link 4.65                    ;# cross links of set_b and reset_b
-set row_p 5.2
-set gate_p 5.8                   ;# precharge gate contacts
-set rail_vdd 7.7
+set row_in 2.4
+set tail 3.55                    ;# metal2 bar
+set mid 4.04                     ;# metal1 and metal2 run of mid_p and mid_n
+set row_n 4.85
+set cross_gate 5.65              ;# gate contacts of the cross-coupled pair
+set gap 5.9                      ;# the other gate contacts and the set and reset runs
+set link 6.15                    ;# cross links of set_b and reset_b
+set row_p 6.7
+set gate_p 7.3                   ;# precharge gate contacts
+set rail_vdd 9.2
 set edge 7.0                     ;# half width of the rails and wells
 
 # Metal3 tracks above row_p. q and qb cross the axis on different tracks, with clk between them.
-array set track {q 6.25 clk 6.7 qb 7.15}
+array set track {q 7.75 clk 8.2 qb 8.65}
 
 # SUPPLY RAILS AND TIES
 rect metal1 -$edge [expr {$rail_vss - 0.25}] $edge [expr {$rail_vss + 0.25}]
@@ -166,7 +166,7 @@ foreach x {-0.85 0.85} {
 # CENTRE NETS
 # clk climbs to its track on two metal4 spines, one each side, which keeps it away from the
 # crossing of the cross links on the axis.
-horizontal metal2 $tail -3.47 3.47
+horizontal metal2 $tail -4.12 4.12
 horizontal metal3 $gate_in -2.345 2.345
 horizontal metal3 $track(clk) -3.77 3.77
 foreach x {-2.2 2.2} {
@@ -204,30 +204,33 @@ proc half {s} {
     }
 
     # Input row: XM1 and the bypass XMB1, drains joined, sources on the tail bar
-    place sampler_n1000 [expr {$s * 1.65}] $row_in $plain
-    place sampler_b150 [expr {$s * 2.9}] $row_in $mirrored
-    foreach u {1.395 1.905 2.43 3.37} {
+    place sampler_input [expr {$s * 1.7}] $row_in $plain
+    place sampler_bypass [expr {$s * 3.3}] $row_in $mirrored
+    foreach u {1.38 2.02 2.61 3.99} {
         pad metal1 [expr {$s * $u}] $row_in 0.3 0.3
     }
-    rect metal1 [expr {$s * 1.905}] [expr {$row_in - 0.15}] [expr {$s * 2.43}] [expr {$row_in + 0.15}]
-    foreach u {1.395 3.37} {
+    rect metal1 [expr {$s * 2.02}] [expr {$row_in - 0.15}] [expr {$s * 2.61}] [expr {$row_in + 0.15}]
+    foreach u {1.38 3.99} {
         via1 [expr {$s * $u}] $row_in
         vertical metal2 [expr {$s * $u}] $row_in $tail
     }
-    gatecontact [expr {$s * 1.65}] [expr {$row_in - 0.5}] [expr {$s * 1.65}] $gate_in
-    gatecontact [expr {$s * 2.9}] [expr {$row_in - 0.15}] [expr {$s * 2.9}] $gate_in
+    gatecontact [expr {$s * 1.7}] [expr {$row_in - 1.0}] [expr {$s * 1.7}] $gate_in
+    # The input gate is twice as wide as the contact strip, so the strip is widened to match, to
+    # avoid a notch under the poly spacing.
+    rect poly [expr {$s * 1.7 - 0.13}] $gate_in [expr {$s * 1.7 + 0.13}] [expr {$row_in - 1.0}]
+    gatecontact [expr {$s * 3.3}] [expr {$row_in - 0.15}] [expr {$s * 3.3}] $gate_in
 
     # mid_p from the input drains to XM3's source on metal1
-    rect metal1 [expr {$s * 1.755}] $row_in [expr {$s * 2.055}] [expr {$mid + 0.15}]
-    rect metal1 [expr {$s * 0.245}] [expr {$mid - 0.15}] [expr {$s * 2.055}] [expr {$mid + 0.15}]
+    rect metal1 [expr {$s * 1.87}] $row_in [expr {$s * 2.17}] [expr {$mid + 0.15}]
+    rect metal1 [expr {$s * 0.245}] [expr {$mid - 0.15}] [expr {$s * 2.17}] [expr {$mid + 0.15}]
     rect metal1 [expr {$s * 0.245}] $mid [expr {$s * 0.545}] $row_n
 
     # NMOS: XM3, the inverter and the two NOR inputs, outward from the axis
-    place sampler_n500 [expr {$s * 0.65}] $row_n $plain
+    place sampler_latch [expr {$s * 0.62}] $row_n $plain
     place sampler_n150 [expr {$s * 1.75}] $row_n $mirrored
     place sampler_n150 [expr {$s * 4.99}] $row_n $plain
     place sampler_n150 [expr {$s * 6.07}] $row_n $mirrored
-    foreach u {0.395 0.905 1.465 2.035 4.705 5.275 5.785 6.355} {
+    foreach u {0.3 0.94 1.465 2.035 4.705 5.275 5.785 6.355} {
         pad metal1 [expr {$s * $u}] $row_n 0.3 0.3
     }
     rect metal1 [expr {$s * 2.035}] [expr {$row_n - 0.15}] [expr {$s * 4.705}] [expr {$row_n + 0.15}]
@@ -237,27 +240,27 @@ proc half {s} {
     }
 
     # PMOS: XM5, the inverter, the two precharge devices and the NOR stack, outward from the axis
-    place sampler_p500 [expr {$s * 0.65}] $row_p $plain
+    place sampler_p500 [expr {$s * 0.62}] $row_p $plain
     place sampler_p150 [expr {$s * 1.75}] $row_p $mirrored
     place sampler_p150 [expr {$s * 2.83}] $row_p $mirrored
     place sampler_p150 [expr {$s * 3.91}] $row_p $mirrored
     place sampler_p300 [expr {$s * 4.99}] $row_p $plain
     place sampler_p300 [expr {$s * 6.07}] $row_p $mirrored
-    foreach u {0.395 0.905 1.465 2.035 2.545 3.115 3.625 4.195 4.735 5.245 5.815 6.325} {
+    foreach u {0.365 0.875 1.465 2.035 2.545 3.115 3.625 4.195 4.735 5.245 5.815 6.325} {
         pad metal1 [expr {$s * $u}] $row_p 0.3 0.3
     }
-    foreach u {0.395 2.035 3.115 4.195 4.735} {
+    foreach u {0.365 2.035 3.115 4.195 4.735} {
         rect metal1 [expr {$s * $u - 0.15}] $row_p [expr {$s * $u + 0.15}] $rail_vdd
     }
     rect metal1 [expr {$s * 5.245}] [expr {$row_p - 0.15}] [expr {$s * 5.815}] [expr {$row_p + 0.15}]
 
     # Shared gate columns. The drains of XM3 and XM5 and those of the inverter are joined by
     # metal1 straps through the gap.
-    gatecontact [expr {$s * 0.65}] [expr {$row_n + 0.25}] [expr {$s * 0.25}] $cross_gate
+    gatecontact [expr {$s * 0.62}] [expr {$row_n + 0.5}] [expr {$s * 0.25}] $cross_gate
     gatecontact [expr {$s * 1.75}] [expr {$row_n + 0.15}] [expr {$s * 2.15}] $gap
     gatecontact [expr {$s * 4.99}] [expr {$row_n + 0.15}] [expr {$s * 4.99}] $gap
     gatecontact [expr {$s * 6.07}] [expr {$row_n + 0.15}] [expr {$s * 6.07}] $gap
-    rect poly [expr {$s * 0.65 - 0.065}] $cross_gate [expr {$s * 0.65 + 0.065}] [expr {$row_p - 0.25}]
+    rect poly [expr {$s * 0.62 - 0.065}] $cross_gate [expr {$s * 0.62 + 0.065}] [expr {$row_p - 0.25}]
     foreach u {1.75 4.99 6.07} {
         rect poly [expr {$s * $u - 0.065}] $gap [expr {$s * $u + 0.065}] [expr {$row_p - 0.15}]
     }
@@ -285,8 +288,8 @@ proc half {s} {
     # mid_p to its precharge drain
     via1 [expr {$s * 3.625}] $row_p
     vertical metal2 [expr {$s * 3.625}] $mid $row_p
-    horizontal metal2 $mid [expr {$s * 1.905}] [expr {$s * 3.725}]
-    via1 [expr {$s * 1.905}] $mid
+    horizontal metal2 $mid [expr {$s * 2.02}] [expr {$s * 3.725}]
+    via1 [expr {$s * 2.02}] $mid
 
     # NOR output from the NMOS drains to the PMOS drain, then up to its track and across to the
     # feedback gate on the other side
@@ -311,7 +314,7 @@ proc half {s} {
     }
 
     # The bypass gates take vdd from the rail down a metal4 spine.
-    set x [expr {$s * 2.9}]
+    set x [expr {$s * 3.3}]
     stack $x $gate_in
     stack $x $rail_vdd
     vertical metal4 $x $gate_in $rail_vdd
@@ -329,8 +332,8 @@ proc port {name layer x y} {
 port vdd metal1 0 $rail_vdd
 port vss metal1 0 $rail_vss
 port clk metal3 0.4 $gate_in
-port inp metal1 -1.65 $gate_in
-port inn metal1 1.65 $gate_in
+port inp metal1 -1.7 $gate_in
+port inn metal1 1.7 $gate_in
 port q metal1 5.53 $row_n
 port qb metal1 -5.53 $row_n
 

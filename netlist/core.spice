@@ -5,11 +5,6 @@
 * RING
 xring vring vss well p0 p1 p2 p3 p4 ring
 
-* The ring's n-well holds only the ring PMOS and their dummies. The kit has no plain n-well to
-* substrate junction model, so the outer junction of its isolation box stands in, sized to the
-* estimated drawn well (12 um x 3 um).
-xwell well vss ddnwpsub w=12u l=3u
-
 * LEVEL SHIFTERS
 xls0 vdd vring vss p0 o0 ob0 level_shifter
 xls1 vdd vring vss p1 o1 ob1 level_shifter
@@ -39,24 +34,4 @@ xb2 nc_b2 o2 vddd vss sg13g2_dlygate4sd3_1
 xb3 nc_b3 o3 vddd vss sg13g2_dlygate4sd3_1
 xb4 nc_b4 o4 vddd vss sg13g2_dlygate4sd3_1
 
-* ESTIMATED WIRE LOADS
-* Wire capacitance is a parasitic, not a kit capacitor. The drawn cells bring their own wiring
-* from extraction; these stand for the wires between them until the core's top level is drawn.
-cw_p0 p0 vss 1.5f
-cw_p1 p1 vss 1.5f
-cw_p2 p2 vss 1.5f
-cw_p3 p3 vss 1.5f
-cw_p4 p4 vss 1.5f
-cw_o0 o0 vss 2f
-cw_o1 o1 vss 2f
-cw_o2 o2 vss 2f
-cw_o3 o3 vss 2f
-cw_o4 o4 vss 2f
-cw_ob0 ob0 vss 1f
-cw_ob1 ob1 vss 1f
-cw_ob2 ob2 vss 1f
-cw_ob3 ob3 vss 1f
-cw_ob4 ob4 vss 1f
-cw_well well vss 3f
-cw_clk clk vss 8f
 .ends core

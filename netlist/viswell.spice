@@ -10,6 +10,11 @@ xldo vdd vss vref vbn vring vring ldo
 * CORE
 xcore vdd vddd vring vss vin clk ring_clk s0 s1 s2 s3 s4 core
 
+* The ring's n-well holds only the ring PMOS and their dummies. The kit has no plain n-well to
+* substrate junction model, so the outer junction of its isolation box stands in, sized to the
+* estimated drawn well (12 um x 3 um).
+xwell vin vss ddnwpsub w=12u l=3u
+
 * INPUT FILTER
 * 1 pF against the 50 kOhm source gives 50 ns and soaks up the ring's kickback onto the well.
 xcin vin vss cap_cmim w=25.8u l=25.8u
