@@ -31,9 +31,10 @@ vinj15 fb inj13 sin(0 {tone} {15*base} 0 0 1102.4)
 
 * LOAD
 * The ring and the five level shifters, which are all that draw from vring, with the core's wire
-* loads. Each shifter output carries its wire and the gates of the sampler and delay cell it drives
-* (5 fF on out, 3 fF on outb). Left unloaded at ff, the outputs' edges shrank the step until gear
-* stalled. The well sits behind the 50 kOhm source.
+* loads. Each shifter output carries its wire from the core's extraction (5.25 fF on out, 5.2 fF on
+* outb), the input of an evaluating sampler (5.7 fF) and, on out, the delay cell's input (1.5 fF).
+* Left unloaded at ff, the outputs' edges shrank the step until gear stalled. The well sits behind
+* the 50 kOhm source.
 vload vring vring_load 0
 xring vring_load 0 well p0 p1 p2 p3 p4 ring
 xls0 vdd vring_load 0 p0 o0 ob0 level_shifter
@@ -46,16 +47,16 @@ cw_p1 p1 0 1.5f
 cw_p2 p2 0 1.5f
 cw_p3 p3 0 1.5f
 cw_p4 p4 0 1.5f
-cl_o0 o0 0 5f
-cl_o1 o1 0 5f
-cl_o2 o2 0 5f
-cl_o3 o3 0 5f
-cl_o4 o4 0 5f
-cl_ob0 ob0 0 3f
-cl_ob1 ob1 0 3f
-cl_ob2 ob2 0 3f
-cl_ob3 ob3 0 3f
-cl_ob4 ob4 0 3f
+cl_o0 o0 0 12.5f
+cl_o1 o1 0 12.5f
+cl_o2 o2 0 12.5f
+cl_o3 o3 0 12.5f
+cl_o4 o4 0 12.5f
+cl_ob0 ob0 0 11f
+cl_ob1 ob1 0 11f
+cl_ob2 ob2 0 11f
+cl_ob3 ob3 0 11f
+cl_ob4 ob4 0 11f
 vwell win 0 0.55
 rwell win well 50k
 .ic v(p0)=0 v(p1)={vref} v(p2)=0

@@ -10,7 +10,7 @@ units microns
 # The drawing is centred on x = 0 and shifted right by half the cell width, so the cell starts at
 # the origin. The out half is on the right, the outb half on the left.
 set half_width 1.4
-set height 6.0
+set height 8.7
 
 proc paint_box {layer x1 y1 x2 y2} {
     global half_width
@@ -34,6 +34,14 @@ proc via {x y} {
     paint_box via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# From a rail's metal1 up to metal3, with the metal2 pad at its minimum area
+proc stack {x y} {
+    via $x $y
+    paint_box metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paint_box via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    paint_box metal3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+}
+
 proc poly_contact {x y} {
     paint_box poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     cut pc $x $y
@@ -53,72 +61,95 @@ set x_inb 0.285
 set x_p1 -0.635
 set x_p2 0.635
 
-# Row centres, bottom to top
+# Row centres, bottom to top. Rails are 0.3 um high. The input PMOS is 0.6 um wide from 0.925 um up,
+# and the latch NMOS 0.45 um wide, each 0.31 um inside or outside the n-well edges.
 set y_vring 0.39
-set y_pi 1.0
-set y_in 1.46
-set y_ni 1.92
-set y_vss 2.51
-set y_n 3.15
-set y_p 4.07
-set y_out 4.66
-set y_outb 5.11
-set y_vdd 5.6
+set y_pi 1.225
+set y_in 1.91
+set y_ni 2.37
+set y_vss 2.96
+set y_n 3.675
+set y_p 4.67
+set y_latch 5.26
+set y_latchb 5.71
+set y_vdd 6.2
+set y_po 6.8
+set y_pin 7.3
+set y_no 7.81
+set y_vss_top 8.45
 
 # WELLS
-paint_box nwell -1.4 0.0 1.4 1.46
-paint_box nwell -1.4 3.61 1.4 $height
+paint_box nwell -1.4 0.0 1.4 $y_in
+paint_box nwell -1.4 [expr {$y_n + 0.535}] 1.4 [expr {$y_pin + 0.035}]
 
 # VRING INVERTER
-paint_box nsd -1.1 0.24 1.1 0.54
-paint_box nsc -1.0 0.31 1.0 0.47
-paint_box pdiff -0.57 [expr {$y_pi - 0.075}] 0.0 [expr {$y_pi + 0.075}]
-ear pdiff pdc -0.57 $y_pi
-ear pdiff pdc 0.0 $y_pi
+paint_box nsd -1.1 [expr {$y_vring - 0.15}] 1.1 [expr {$y_vring + 0.15}]
+paint_box nsc -1.0 [expr {$y_vring - 0.08}] 1.0 [expr {$y_vring + 0.08}]
+paint_box pdiff -0.72 [expr {$y_pi - 0.3}] 0.15 [expr {$y_pi + 0.3}]
+cut pdc -0.57 $y_pi
+cut pdc 0.0 $y_pi
 paint_box ndiff -0.57 [expr {$y_ni - 0.075}] 0.0 [expr {$y_ni + 0.075}]
 ear ndiff ndc -0.57 $y_ni
 ear ndiff ndc 0.0 $y_ni
 
 # SUBSTRATE TIES
-paint_box psd -1.2 2.36 -0.42 2.66
-paint_box psc -1.12 2.43 -0.5 2.59
-paint_box psd 0.42 2.36 1.2 2.66
-paint_box psc 0.5 2.43 1.12 2.59
+paint_box psd -1.2 [expr {$y_vss - 0.15}] -0.42 [expr {$y_vss + 0.15}]
+paint_box psc -1.12 [expr {$y_vss - 0.08}] -0.5 [expr {$y_vss + 0.08}]
+paint_box psd 0.42 [expr {$y_vss - 0.15}] 1.2 [expr {$y_vss + 0.15}]
+paint_box psc 0.5 [expr {$y_vss - 0.08}] 1.12 [expr {$y_vss + 0.08}]
 
 # LATCH NMOS
-paint_box ndiff -0.72 [expr {$y_n - 0.15}] 0.72 [expr {$y_n + 0.15}]
+paint_box ndiff -0.72 [expr {$y_n - 0.225}] 0.72 [expr {$y_n + 0.225}]
 foreach x {-0.57 0.0 0.57} { cut ndc $x $y_n }
 
 # LATCH PMOS
-# One strip from outb to out: P1, S1, the shared vdd source, S2, P2
+# One strip from latchb to latch: P1, S1, the shared vdd source, S2, P2
 paint_box pdiff -0.92 [expr {$y_p - 0.075}] 0.92 [expr {$y_p + 0.075}]
 foreach x {-0.92 0.0 0.92} { ear pdiff pdc $x $y_p }
-paint_box nsd -1.16 5.45 1.16 5.75
-paint_box nsc -1.08 5.52 1.08 5.68
+# The vdd tap stops short of the two gate lines that pass under the rail.
+paint_box nsd -0.21 [expr {$y_vdd - 0.15}] 0.21 [expr {$y_vdd + 0.15}]
+paint_box nsc -0.12 [expr {$y_vdd - 0.08}] 0.12 [expr {$y_vdd + 0.08}]
+
+# OUTPUT INVERTERS
+# out on the right from latchb, outb on the left from latch, on the cross-coupled gate lines
+paint_box pdiff -1.07 [expr {$y_po - 0.2}] 1.07 [expr {$y_po + 0.2}]
+foreach x {-0.92 0.0 0.92} { cut pdc $x $y_po }
+paint_box ndiff -1.07 [expr {$y_no - 0.15}] 1.07 [expr {$y_no + 0.15}]
+foreach x {-0.92 0.0 0.92} { cut ndc $x $y_no }
+paint_box psd -1.16 [expr {$y_vss_top - 0.15}] 1.16 [expr {$y_vss_top + 0.15}]
+paint_box psc -1.08 [expr {$y_vss_top - 0.08}] 1.08 [expr {$y_vss_top + 0.08}]
 
 # GATES
-paint_box poly [expr {$x_in - 0.065}] [expr {$y_pi - 0.255}] [expr {$x_in + 0.065}] [expr {$y_p + 0.255}]
+paint_box poly [expr {$x_in - 0.065}] [expr {$y_pi - 0.48}] [expr {$x_in + 0.065}] [expr {$y_p + 0.255}]
 paint_box poly [expr {$x_inb - 0.065}] [expr {$y_ni - 0.15}] [expr {$x_inb + 0.065}] [expr {$y_p + 0.255}]
-paint_box poly [expr {$x_p1 - 0.065}] [expr {$y_p - 0.255}] [expr {$x_p1 + 0.065}] [expr {$y_out + 0.15}]
-paint_box poly [expr {$x_p2 - 0.065}] [expr {$y_p - 0.255}] [expr {$x_p2 + 0.065}] [expr {$y_outb + 0.15}]
+paint_box poly [expr {$x_p1 - 0.065}] [expr {$y_p - 0.255}] [expr {$x_p1 + 0.065}] [expr {$y_no + 0.33}]
+paint_box poly [expr {$x_p2 - 0.065}] [expr {$y_p - 0.255}] [expr {$x_p2 + 0.065}] [expr {$y_no + 0.33}]
 # Pads sit beside their lines to keep clear of the neighbouring metal
 poly_contact -0.4 $y_in
 poly_contact 0.37 $y_ni
-poly_contact -0.45 $y_out
-poly_contact 0.45 $y_outb
+poly_contact -0.45 $y_latch
+poly_contact 0.45 $y_latchb
 
 # RAILS
-paint_box metal1 -1.4 0.24 1.4 0.54
-paint_box metal1 -1.4 2.36 1.4 2.66
-paint_box metal1 -1.4 5.45 1.4 5.75
+paint_box metal1 -1.4 [expr {$y_vring - 0.15}] 1.4 [expr {$y_vring + 0.15}]
+paint_box metal1 -1.4 [expr {$y_vss - 0.15}] 1.4 [expr {$y_vss + 0.15}]
+paint_box metal1 -1.4 [expr {$y_vdd - 0.15}] 1.4 [expr {$y_vdd + 0.15}]
+paint_box metal1 -1.4 [expr {$y_vss_top - 0.15}] 1.4 [expr {$y_vss_top + 0.15}]
+
+# The two vss rails are joined on metal3, because metal2 carries the cross coupling.
+stack 0.0 $y_vss
+stack 0.0 $y_vss_top
+paint_box metal3 -0.1 $y_vss 0.1 $y_vss_top
 
 # LOCAL WIRING
 # vring and vss sources
-paint_box metal1 -0.65 0.54 -0.49 [expr {$y_pi + 0.13}]
-paint_box metal1 -0.65 [expr {$y_ni - 0.13}] -0.49 2.36
-paint_box metal1 -0.08 $y_n 0.08 2.66
+paint_box metal1 -0.65 [expr {$y_vring + 0.15}] -0.49 [expr {$y_pi + 0.13}]
+paint_box metal1 -0.65 [expr {$y_ni - 0.13}] -0.49 [expr {$y_vss - 0.15}]
+paint_box metal1 -0.08 $y_n 0.08 [expr {$y_vss + 0.15}]
 paint_box metal1 -0.08 [expr {$y_n - 0.13}] 0.08 [expr {$y_n + 0.13}]
-paint_box metal1 -0.08 [expr {$y_p - 0.13}] 0.08 5.45
+paint_box metal1 -0.08 [expr {$y_p - 0.13}] 0.08 [expr {$y_vdd - 0.15}]
+paint_box metal1 -0.08 [expr {$y_vdd + 0.15}] 0.08 [expr {$y_po + 0.13}]
+paint_box metal1 -0.08 [expr {$y_no - 0.13}] 0.08 [expr {$y_vss_top - 0.15}]
 
 # inb from the inverter to the inb gate line
 paint_box metal1 -0.08 [expr {$y_pi - 0.13}] 0.08 [expr {$y_ni + 0.08}]
@@ -127,29 +158,38 @@ paint_box metal1 -0.13 [expr {$y_ni - 0.08}] 0.5 [expr {$y_ni + 0.08}]
 # in
 paint_box metal1 -1.4 [expr {$y_in - 0.13}] -0.32 [expr {$y_in + 0.13}]
 
-# out and outb columns
+# latch and latchb columns
 paint_box metal1 0.44 [expr {$y_n - 0.08}] 1.0 [expr {$y_n + 0.08}]
 paint_box metal1 -1.0 [expr {$y_n - 0.08}] -0.44 [expr {$y_n + 0.08}]
-paint_box metal1 0.84 [expr {$y_n - 0.08}] 1.0 $y_out
-paint_box metal1 -1.0 [expr {$y_n - 0.08}] -0.84 $y_outb
+paint_box metal1 0.84 [expr {$y_n - 0.08}] 1.0 $y_latch
+paint_box metal1 -1.0 [expr {$y_n - 0.08}] -0.84 $y_latchb
+
+# out and outb, with a via where the core's wire starts
+paint_box metal1 0.84 [expr {$y_po - 0.13}] 1.0 [expr {$y_no + 0.13}]
+paint_box metal1 -1.0 [expr {$y_po - 0.13}] -0.84 [expr {$y_no + 0.13}]
+via 0.92 $y_pin
+via -0.92 $y_pin
+paint_box metal2 0.82 [expr {$y_pin - 0.1}] 1.02 [expr {$y_pin + 0.65}]
+paint_box metal2 -1.02 [expr {$y_pin - 0.1}] -0.82 [expr {$y_pin + 0.65}]
 
 # Cross coupling. The two wires overlap in x, so they run on metal2 at two heights.
-paint_box metal1 -0.61 [expr {$y_out - 0.16}] -0.29 [expr {$y_out + 0.16}]
-paint_box metal1 0.29 [expr {$y_outb - 0.16}] 0.61 [expr {$y_outb + 0.16}]
-paint_box metal2 -0.45 [expr {$y_out - 0.1}] 0.92 [expr {$y_out + 0.1}]
-paint_box metal2 -0.92 [expr {$y_outb - 0.1}] 0.45 [expr {$y_outb + 0.1}]
-via -0.45 $y_out
-via 0.92 $y_out
-via -0.92 $y_outb
-via 0.45 $y_outb
+paint_box metal1 -0.61 [expr {$y_latch - 0.16}] -0.29 [expr {$y_latch + 0.16}]
+paint_box metal1 0.29 [expr {$y_latchb - 0.16}] 0.61 [expr {$y_latchb + 0.16}]
+paint_box metal2 -0.45 [expr {$y_latch - 0.1}] 0.92 [expr {$y_latch + 0.1}]
+paint_box metal2 -0.92 [expr {$y_latchb - 0.1}] 0.45 [expr {$y_latchb + 0.1}]
+via -0.45 $y_latch
+via 0.92 $y_latch
+via -0.92 $y_latchb
+via 0.45 $y_latchb
 
 # PORTS
-port_label vdd -1.4 5.45 1.4 5.75 1
-port_label vring -1.4 0.24 1.4 0.54 2
-port_label vss -1.4 2.36 1.4 2.66 3
+port_label vdd -1.4 [expr {$y_vdd - 0.15}] 1.4 [expr {$y_vdd + 0.15}] 1
+port_label vring -1.4 [expr {$y_vring - 0.15}] 1.4 [expr {$y_vring + 0.15}] 2
+port_label vss -1.4 [expr {$y_vss - 0.15}] 1.4 [expr {$y_vss + 0.15}] 3
 port_label in -1.4 [expr {$y_in - 0.13}] -0.9 [expr {$y_in + 0.13}] 4
-port_label out 0.84 3.4 1.0 3.8 5
-port_label outb -1.0 3.4 -0.84 3.8 6
+# Labels sit just under the vias, from which the core's wires climb.
+port_label out 0.84 [expr {$y_pin - 0.4}] 1.0 [expr {$y_pin - 0.2}] 5
+port_label outb -1.0 [expr {$y_pin - 0.4}] -0.84 [expr {$y_pin - 0.2}] 6
 
 select top cell
 gds write $gds_file
