@@ -78,7 +78,7 @@ MC_SAMPLES := 100
 MC_SEED := 1
 MC_JOBS ?= 8
 
-mc: all
+mc: all layout
 	-signoff sim signoff/viswell.toml ring sampler --corner tt --samples $(MC_SAMPLES) \
 	  --seed $(MC_SEED) -j $(MC_JOBS) --out build/mc
 	python3 benches/mc.py build/mc/spec ring sampler --run "$(MC_SAMPLES) samples at tt with seed \

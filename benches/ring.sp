@@ -38,7 +38,10 @@ xwell well 0 ddnwpsub w=12u l=3u
 set num_threads=1
 save v(xcore.p0) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.o0) v(xcore.o1)
 save v(xcore.o2) v(xcore.o3) v(xcore.o4)
-tran 200p 900n
+* The step is capped at 100 ps, as in the regulator bench. With the shifters' outputs buffered,
+* their latch nodes are light, and mismatch sample 10 at tt stopped with "timestep too small" at
+* 397.5 ns after 200 ps steps across a flip of shifter 0's latch (design notes, Benches).
+tran 200p 900n 0 100p
 
 * FREQUENCY PER WINDOW
 * Two periods from 15 ns into each window. The well settles in about 5 ns, and the slowest ring
