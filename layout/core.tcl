@@ -48,28 +48,13 @@ proc horizontal {layer y x1 x2 {width 0.2}} {
     rect $layer [expr {min($x1, $x2) - 0.1}] [expr {$y - $w}] [expr {max($x1, $x2) + 0.1}] [expr {$y + $w}]
 }
 
-proc via1 {x y} {
-    pad metal1 $x $y 0.3 0.3
-    pad metal2 $x $y 0.2 0.29
-    pad via1 $x $y 0.2 0.2
-}
+source [file join [file dirname [file normalize [info script]]] vias.tcl]
 
-proc via2 {x y} {
-    pad metal2 $x $y 0.2 0.29
-    pad metal3 $x $y 0.29 0.2
-    pad via2 $x $y 0.2 0.2
-}
-
-proc via3 {x y} {
-    pad metal3 $x $y 0.29 0.2
-    pad metal4 $x $y 0.2 0.29
-    pad via3 $x $y 0.2 0.2
-}
-
-proc via4 {x y} {
-    pad metal4 $x $y 0.29 0.2
-    pad metal5 $x $y 0.2 0.29
-    pad via4 $x $y 0.2 0.2
+# A metal2 to metal3 via under a 0.4 um metal3 pad: the corners of the phase wires, whose
+# metal3 legs are 0.4 um wide, and the foot of each sampler output's stack
+proc via2_wide {x y} {
+    via 2 $x $y
+    pad metal3 $x $y 0.4 0.4
 }
 
 # Rows of vias from a rail's metal1 to a bus's metal2, 0.5 um apart, centred on the overlap
@@ -80,7 +65,7 @@ proc bus_vias {x1 x2 y1 y2} {
     set y0 [expr {($y1 + $y2) / 2.0 - ($rows - 1) * 0.25}]
     for {set i 0} {$i < $columns} {incr i} {
         for {set k 0} {$k < $rows} {incr k} {
-            via1 [expr {$x0 + 0.5 * $i}] [expr {$y0 + 0.5 * $k}]
+            via 1 [expr {$x0 + 0.5 * $i}] [expr {$y0 + 0.5 * $k}]
         }
     }
 }
@@ -219,21 +204,17 @@ for {set j 0} {$j < 5} {incr j} {
     lassign [lindex $tap $j] xt yt
     lassign [lindex $shifter_in $j] xi yi
     set xm [expr {$xt + $delta * $j / 2.0 + 0.15}]
-    via1 $xt $yt
+    via 1 $xt $yt
     vertical metal2 $xt $yt $track_pa
-    via2 $xt $track_pa
-    pad metal3 $xt $track_pa 0.4 0.4
+    via2_wide $xt $track_pa
     horizontal metal3 $track_pa $xt $xm 0.4
-    via2 $xm $track_pa
-    pad metal3 $xm $track_pa 0.4 0.4
+    via2_wide $xm $track_pa
     vertical metal2 $xm $track_pa $track_pb
-    via2 $xm $track_pb
-    pad metal3 $xm $track_pb 0.4 0.4
+    via2_wide $xm $track_pb
     horizontal metal3 $track_pb $xm $xi 0.4
-    via2 $xi $track_pb
-    pad metal3 $xi $track_pb 0.4 0.4
+    via2_wide $xi $track_pb
     vertical metal2 $xi $track_pb $yi
-    via1 $xi $yi
+    via 1 $xi $yi
 }
 
 # OUTPUT PAIRS
@@ -260,19 +241,19 @@ for {set j 0} {$j < 5} {incr j} {
         set y1 [expr {$ya - $side * $track_half}]
         set y2 [expr {$yb + $side * $track_half}]
         vertical metal2 $x1 $start $y1
-        via2 $x1 $y1
+        via 2 $x1 $y1
         horizontal metal3 $y1 $x1 $x2
-        via2 $x2 $y1
+        via 2 $x2 $y1
         vertical metal2 $x2 $y1 $y2
-        via2 $x2 $y2
+        via 2 $x2 $y2
         horizontal metal3 $y2 $x2 $x3
-        via2 $x3 $y2
+        via 2 $x3 $y2
         vertical metal2 $x3 $y2 $end_y
-        via1 $x3 $end_y
+        via 1 $x3 $end_y
     }
     set x_inp [expr {$high - $high_half}]
     set delay_a [transform 180 [lindex $delay_origin $j] $delay_top $delay(A)]
-    via1 $x_inp [y $delay_a]
+    via 1 $x_inp [y $delay_a]
 }
 
 # CLOCK
@@ -283,7 +264,7 @@ set clk_y [expr {$sampler_y + [y $sampler(clk)]}]
 horizontal metal4 $spine_y $clk_first $clk_last
 for {set j 0} {$j < 5} {incr j} {
     set xc [expr {[lindex $sampler_origin $j] + [x $sampler(clk)]}]
-    via3 $xc $spine_y
+    via 3 $xc $spine_y
     vertical metal3 $xc $spine_y $clk_y
 }
 
@@ -292,11 +273,10 @@ for {set j 0} {$j < 5} {incr j} {
 set top_edge [expr {$sampler_y + $sampler_top + 1.5}]
 for {set j 0} {$j < 5} {incr j} {
     lassign [transform 0 [lindex $sampler_origin $j] $sampler_y $sampler(q)] xq yq
-    via2 $xq $yq
-    pad metal3 $xq $yq 0.4 0.4
-    via3 $xq $yq
+    via2_wide $xq $yq
+    via 3 $xq $yq
     pad metal4 $xq $yq 0.4 0.4
-    via4 $xq $yq
+    via 4 $xq $yq
     vertical metal5 $xq $yq $top_edge
     port_label s[lindex $phase_of $j] metal5 $xq $top_edge
 }
@@ -345,7 +325,7 @@ rect metal1 $vddd_left [expr {$delay_vdd - 0.22}] [lindex $delay_origin 4] [expr
 set vring_bus [expr {$ring_x + $ring_left - 2.5}]
 set below [expr {$ring_y - $ring_top - 1.0}]
 lassign [transform v $ring_x $ring_y $ring(vring)] xr yr
-via1 $xr $yr
+via 1 $xr $yr
 vertical metal2 $xr $yr $below
 horizontal metal2 $below $vring_bus $xr
 rect metal2 [expr {$vring_bus - 0.5}] [expr {$below - 0.5}] [expr {$vring_bus + 0.5}] [expr {$shifter_vring + 0.25}]
@@ -356,18 +336,18 @@ bus_vias [expr {$vring_bus - 0.5}] [expr {$vring_bus + 0.5}] [expr {$shifter_vri
 # The well is tapped 4 um along its strip from the label, clear of the vring via above it.
 lassign [transform v $ring_x $ring_y $ring(well)] xw yw
 set xw [expr {$xw + 4.0}]
-via1 $xw $yw
+via 1 $xw $yw
 vertical metal2 $xw $yw [expr {$below - 1.0}]
 
 # RING CLOCK
 # From xb0's output up to metal4 and out on the right
 set xb0 [lsearch $phase_of 0]
 lassign [transform 180 [lindex $delay_origin $xb0] $delay_top $delay(X)] xx yx
-via1 $xx $yx
-via2 $xx $yx
+via 1 $xx $yx
+via 2 $xx $yx
 pad metal2 $xx $yx 0.4 0.4
 pad metal3 $xx $yx 0.4 0.4
-via3 $xx $yx
+via 3 $xx $yx
 horizontal metal4 $yx $xx [expr {$vss_bus + $bus_width + 1.0}]
 
 # PORTS

@@ -46,31 +46,15 @@ proc horizontal {layer y x1 x2} {
     rect $layer $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
 }
 
-proc via1 {x y} {
-    pad metal1 $x $y 0.3 0.3
-    pad metal2 $x $y 0.2 0.29
-    pad via1 $x $y 0.2 0.2
-}
-
-proc via2 {x y} {
-    pad metal2 $x $y 0.2 0.29
-    pad metal3 $x $y 0.29 0.2
-    pad via2 $x $y 0.2 0.2
-}
-
-proc via3 {x y} {
-    pad metal3 $x $y 0.29 0.2
-    pad metal4 $x $y 0.2 0.29
-    pad via3 $x $y 0.2 0.2
-}
+source [file join [file dirname [file normalize [info script]]] vias.tcl]
 
 # From metal1 to metal4, with pads that meet the minimum area of metal2 and metal3.
 proc stack {x y} {
-    via1 $x $y
+    via 1 $x $y
     pad metal2 $x $y 0.38 0.38
-    via2 $x $y
+    via 2 $x $y
     pad metal3 $x $y 0.38 0.38
-    via3 $x $y
+    via 3 $x $y
 }
 
 proc polycontact {x y} {
@@ -154,13 +138,13 @@ place sampler_n1000 0 $row_in 90
 rect poly -0.85 [expr {$row_in - 0.065}] 0.85 [expr {$row_in + 0.065}]
 pad metal1 0 [expr {$row_in + 0.255}] 0.3 0.3
 rect metal1 -0.3 [expr {$row_in - 0.2}] 0.3 $rail_vss
-via1 0 [expr {$row_in + 0.255}]
+via 1 0 [expr {$row_in + 0.255}]
 vertical metal2 0 [expr {$row_in + 0.255}] $tail
 foreach x {-0.85 0.85} {
     polycontact $x $row_in
-    via1 $x $row_in
+    via 1 $x $row_in
     vertical metal2 $x $row_in $gate_in
-    via2 $x $gate_in
+    via 2 $x $gate_in
 }
 
 # CENTRE NETS
@@ -171,8 +155,8 @@ horizontal metal3 $gate_in -2.345 2.345
 horizontal metal3 $track(clk) -3.77 3.77
 foreach x {-2.2 2.2} {
     vertical metal4 $x [expr {$gate_in - 0.15}] [expr {$track(clk) + 0.15}]
-    via3 $x $gate_in
-    via3 $x $track(clk)
+    via 3 $x $gate_in
+    via 3 $x $track(clk)
 }
 
 # CROSS LINKS
@@ -186,7 +170,7 @@ vertical metal1 0.25 $cross_gate $link
 
 horizontal metal2 $link -0.35 2.69
 vertical metal2 -0.25 $cross_gate $link
-via1 -0.25 $cross_gate
+via 1 -0.25 $cross_gate
 
 # ONE HALF
 # s is -1 for the inp side and +1 for the inn side. out is the NOR output on this side, qb on the
@@ -211,7 +195,7 @@ proc half {s} {
     }
     rect metal1 [expr {$s * 2.02}] [expr {$row_in - 0.15}] [expr {$s * 2.61}] [expr {$row_in + 0.15}]
     foreach u {1.38 3.99} {
-        via1 [expr {$s * $u}] $row_in
+        via 1 [expr {$s * $u}] $row_in
         vertical metal2 [expr {$s * $u}] $row_in $tail
     }
     gatecontact [expr {$s * 1.7}] [expr {$row_in - 1.0}] [expr {$s * 1.7}] $gate_in
@@ -268,49 +252,49 @@ proc half {s} {
     rect metal1 [expr {$s * 1.315}] $row_n [expr {$s * 1.615}] $row_p
 
     # Latch node to its cross link, its inverter's gate and its precharge drain
-    via1 [expr {$s * 0.905}] $link
+    via 1 [expr {$s * 0.905}] $link
     rect metal1 [expr {$s * 2.0}] $gap [expr {$s * 2.3}] [expr {$link + 0.15}]
-    via1 [expr {$s * 2.15}] $link
-    via1 [expr {$s * 2.545}] $row_p
+    via 1 [expr {$s * 2.15}] $link
+    via 1 [expr {$s * 2.545}] $row_p
     vertical metal2 [expr {$s * 2.545}] $link $row_p
     rect metal2 [expr {$s * 2.15}] [expr {$link - 0.145}] [expr {$s * 2.545}] [expr {$link + 0.145}]
 
     # Inverter output up to metal3 below the cross link, then out to the NOR's outer PMOS gate
-    via1 [expr {$s * 1.465}] $row_n
+    via 1 [expr {$s * 1.465}] $row_n
     pad metal2 [expr {$s * 1.465}] $row_n 0.38 0.38
-    via2 [expr {$s * 1.465}] $row_n
+    via 2 [expr {$s * 1.465}] $row_n
     vertical metal3 [expr {$s * 1.465}] $row_n $gap
     horizontal metal3 $gap [expr {$s * 1.365}] [expr {$s * 5.09}]
-    via2 [expr {$s * 4.99}] $gap
+    via 2 [expr {$s * 4.99}] $gap
     pad metal2 [expr {$s * 4.99}] $gap 0.38 0.38
-    via1 [expr {$s * 4.99}] $gap
+    via 1 [expr {$s * 4.99}] $gap
 
     # mid_p to its precharge drain
-    via1 [expr {$s * 3.625}] $row_p
+    via 1 [expr {$s * 3.625}] $row_p
     vertical metal2 [expr {$s * 3.625}] $mid $row_p
     horizontal metal2 $mid [expr {$s * 2.02}] [expr {$s * 3.725}]
-    via1 [expr {$s * 2.02}] $mid
+    via 1 [expr {$s * 2.02}] $mid
 
     # NOR output from the NMOS drains to the PMOS drain, then up to its track and across to the
     # feedback gate on the other side
-    via1 [expr {$s * 5.53}] $row_n
+    via 1 [expr {$s * 5.53}] $row_n
     vertical metal2 [expr {$s * 5.53}] $row_n $row_p
     horizontal metal2 $row_p [expr {$s * 5.43}] [expr {$s * 6.425}]
-    via1 [expr {$s * 6.325}] $row_p
+    via 1 [expr {$s * 6.325}] $row_p
     vertical metal2 [expr {$s * 6.325}] $row_p $track($out)
-    via2 [expr {$s * 6.325}] $track($out)
+    via 2 [expr {$s * 6.325}] $track($out)
     horizontal metal3 $track($out) [expr {$s * 6.47}] [expr {-$s * 6.215}]
     stack [expr {-$s * 6.07}] $gap
     vertical metal4 [expr {-$s * 6.07}] $gap [expr {$track($out) + 0.15}]
-    via3 [expr {-$s * 6.07}] $track($out)
+    via 3 [expr {-$s * 6.07}] $track($out)
 
     # Precharge gates on clk, contacts moved to the drain side, away from the source straps
     gatecontact [expr {$s * 2.83}] [expr {$row_p + 0.15}] [expr {$s * 2.53}] $gate_p
     gatecontact [expr {$s * 3.91}] [expr {$row_p + 0.15}] [expr {$s * 3.625}] $gate_p
     foreach u {2.53 3.625} {
-        via1 [expr {$s * $u}] $gate_p
+        via 1 [expr {$s * $u}] $gate_p
         vertical metal2 [expr {$s * $u}] $gate_p $track(clk)
-        via2 [expr {$s * $u}] $track(clk)
+        via 2 [expr {$s * $u}] $track(clk)
     }
 
     # The bypass gates take vdd from the rail down a metal4 spine.
