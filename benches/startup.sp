@@ -28,7 +28,10 @@ xdut vdd vddd 0 vin vref clk ring_clk s0 s1 s2 s3 s4 viswell
 .control
 set num_threads=1
 save i(vin) v(vin) v(xdut.xcore.p0)
-tran 200p 5.5u
+* The step is capped at 100 ps, as in the ring and regulator benches: with 200 ps steps the ff
+* run of make crossings at 35c7bc2 stopped with "timestep too small" at 5.343 us (design notes,
+* Benches).
+tran 200p 5.5u 0 100p
 
 * INPUT AT 0 V
 * Over the microsecond before the step. The current leaves the input towards the source.
