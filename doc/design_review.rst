@@ -4,8 +4,8 @@ Design review
 The plan was read against the specification before any design work, and the findings below are
 the faults that were shown with a failing case. A second reading of the plan added the cases
 S1 and S2. The failing cases are the plan's figures, worked out by reading it, not simulated
-here. A review of the first cut added D1 and D2, each with a run of its own, and the sampler bench
-found D3. Each row names the run that now covers the case.
+here. A review of the first cut added D1 and D2, each with a run of its own, the sampler bench
+found D3 and the drawn core D4. Each row names the run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -43,11 +43,13 @@ found D3. Each row names the run that now covers the case.
      - Ten single-threaded runs at 15 minutes each do not fit a 30-minute CI run.
      - serious for the CI aim
      - The transfer bench starts from a settled operating point with its sample clocks at
-       0.5 us, and the converter's sample clocks start at 3 us. Not yet met: with the charge
-       tolerance of D1 the converter bench takes 1,800 CPU-seconds at ff against its line of 900,
-       the transfer bench 605 against 600, and the CI run 45 minutes (pending list, cpu_converter
-       and cpu_transfer).
-     - CPU time of every bench at every corner in the README, from the CI run of 2e1b2d2.
+       0.25 us, the converter's sample clocks start at 3 us, and both run trapezoidal
+       integration. Not yet met: the converter bench takes 1082 CPU-seconds at ff against its
+       line of 900, and since the level shifters were buffered (D4) the ring bench takes 145 at
+       ff against 120 and the regulator bench 190 to 324 against 180 (pending list,
+       cpu_converter, cpu_ring and cpu_regulator). The transfer bench takes 503 against 600.
+     - CPU time of every bench at every corner in the README, from the whole spec run of
+       35c7bc2.
    * - R5
      - The square-root law leaves about 7.5% of full scale after two-point trim against the 4%
        of the INL stretch row.
@@ -65,17 +67,18 @@ found D3. Each row names the run that now covers the case.
        NMOS that sees only 0.75 V.
      - minor
      - Series PMOS gated by the input limit the contention.
-     - ``make crossings`` at 2e1b2d2 (doc/crossings.md): the extracted shifter alone at ss,
-       -20 C and 1.32 V rises in 824 ps against its own 1 ns limit, and the ring and sampler
-       benches meet their rows at that crossing.
+     - ``make crossings`` (doc/crossings.md): the extracted shifter alone at ss, -20 C and
+       1.32 V, resized for D4, rises in 353 ps and falls in 677 ps against its own 1 ns limit
+       (``make crossings`` on a clean clone of 35c7bc2), and the ring, leakage, regulator and
+       sampler benches met their rows at that crossing in the same run.
    * - R8
      - With the rail up and the input at 0 V behind 50 kOhm, about 2 uA leaves the input at
        85 C.
      - minor, outside the range
      - The datasheet states the sequencing and the current.
-     - ``startup`` bench in ``make crossings`` at 2e1b2d2 (doc/crossings.md): up to 1.35 uA
-       leaves the input at ff and 85 C with the well at 67 mV, and the ring settles within 1%
-       238 to 406 ns after the input steps to 0.55 V.
+     - ``startup`` bench of ``make crossings``, made again at 62d503d (doc/crossings.md): up to
+       1.35 uA leaves the input at ff and 85 C with the well at 67 mV, and the ring settles
+       within 1% 239 to 418 ns after the input steps to 0.55 V.
    * - R9
      - Scaling from tt puts the tuning ratio near 0.86 at ff and 85 C.
      - minor
@@ -112,7 +115,10 @@ found D3. Each row names the run that now covers the case.
      - The stopping decks, made again from main at 393c2c7, and the whole ``signoff run`` of the
        CI run of b690207, in which all 33 simulations finish. With the drawn cells the regulator
        deck stopped at ff in the CI run of 2e1b2d2 and now caps its step at 100 ps (design
-       notes, Benches); the CI run that follows covers it.
+       notes, Benches). With the buffered level shifters of D4, mismatch sample 10 of the ring
+       bench stopped at 397.48 ns in the whole spec run of 35c7bc2, after 200 ps steps across a
+       shifter flip, and the ring bench caps its step at 100 ps too. ``make mc`` at 4feee66 and
+       the CI run that follows cover it.
    * - D2
      - In a run of the ff converter deck cut at 7.9 us, with the default chgtol and rshunt 1e11,
        sampler s0 fell from 1 to 0 during precharge and phase_tracking read 4 transitions.
@@ -130,6 +136,19 @@ found D3. Each row names the run that now covers the case.
      - Identical inverters buffer set_b and reset_b ahead of a NOR SR latch, so the latch nodes
        see equal loads in either state, and the tail and input devices are 1 um wide. Extracted,
        the offset is 3.1 to 8.9 mV, the hysteresis below 0.2 mV and the decision 0.46 to 1.81 ns
-       (design notes, Level shifter and sampler).
-     - ``sampler`` bench: project rows sampler_offset and sampler_decision at every corner and
-       in 20 mismatch samples, the drawn cell's row decision_time, and ``make mc``.
+       (design notes, Level shifter and sampler). The input pair and latch NMOS later grew to four
+       times their area for matching.
+     - ``sampler`` bench: project rows sampler_offset and sampler_decision in 20 mismatch samples
+       at tt, the drawn cell's row decision_time at tt, ss and ff, and ``make mc``.
+   * - D4
+     - The level shifter's own bench loaded each output with 4 fF. The drawn core puts 4.7 to
+       5.3 fF of wire on each output, and the resized sampler's input pair and the delay cell add
+       about 7 fF more. At 7 fF the schematic's delay read 1326 ps at ss against the shifter's
+       1 ns row.
+     - serious for the drawn core
+     - Inverters on the latch nodes drive out and outb, the input inverter's PMOS is 0.6 um and
+       the latch NMOS 0.45 um. The bench carries the core's extracted wire, an extracted sampler
+       while it evaluates and the kit delay cell, and its row takes the slower of the two edges:
+       481, 822 and 335 ps at tt, ss and ff, extracted (design notes, Level shifter and sampler).
+     - ``signoff/level_shifter.toml``, row shift_delay at tt, ss and ff in ``make check``, and
+       ``signoff/core.toml``, row core_ring_frequency on the drawn core.

@@ -22,21 +22,23 @@ sample. A sinc2 decimator to a 10 kS/s word follows in a later step.
 | well-tuned ring | `cells/ring.sch` | vring vss well p0 p1 p2 p3 p4 |
 | level shifter | `cells/level_shifter.sch` | vdd vring vss in out outb |
 | phase sampler | `cells/sampler.sch` | vdd vss clk inp inn q qb |
-| core | `netlist/core.spice` | vdd vddd vring vss well clk ring_clk s0 s1 s2 s3 s4 |
+| core | `netlist/core.spice`, `layout/core.tcl` | vdd vddd vring vss well clk ring_clk s0 s1 s2 s3 s4 |
 | converter, analog part | `netlist/viswell.spice` | vdd vddd vss vin vref clk ring_clk s0 s1 s2 s3 s4 |
 | logic | `rtl/viswell_logic.sv` | clk rst_n ring_clk sample[4:0] -> phase count valid |
 
-The ring, the level shifter and the sampler are drawn by the Magic Tcl scripts in `layout/`, each
-checked alone by its configuration in `signoff/` (DRC, LVS, capacitance extraction and one row of
-its own), and every bench simulates them from their extraction. The core's top level, which will
-place the five shifters and samplers with equal phase wires, is not drawn yet, so
-`netlist/core.spice` keeps estimated loads for the wires between the cells.
+The ring, the level shifter, the sampler and the core's top level are drawn by the Magic Tcl
+scripts in `layout/`, each checked alone by its configuration in `signoff/` (DRC, LVS,
+capacitance extraction and one row of its own). The core places the ring, the five shifters, the
+five samplers and the five kit delay cells with equal phase wires, and every bench that holds the
+core simulates it from its extraction, wires between the cells included. Bias and ldo stay
+schematic.
 
 | cell | size | own row, extracted |
 |---|---|---|
 | ring | 15.9 x 5.9 um | free-running frequency at mid-scale, 60 to 150 MHz |
-| level shifter | 2.8 x 6.0 um | delay in to out, at most 1 ns |
-| sampler | 14.0 x 8.15 um | decision 10 mV past its threshold, at most 2 ns |
+| level shifter | 2.8 x 8.65 um | delay in to out on the slower edge, at most 1 ns |
+| sampler | 14.0 x 9.65 um | decision 10 mV past its threshold, at most 2 ns |
+| core | 85.1 x 59.6 um | ring frequency at mid-scale with its real loads, 60 to 150 MHz |
 
 The regulator's feedback input `fb` is its own port so that the regulator bench can break the loop
 at a gate. The converter ties it to vring. `vddd` feeds the kit cells that stand for the logic's
@@ -44,45 +46,53 @@ input pins, so the analog supply current excludes them.
 
 ## Results
 
-The figures below come from `signoff run signoff/viswell.toml` in the CI run of commit 2e1b2d2
-(`.ci/run` on a clean clone, 2026-12-25). The ring, level shifters and samplers are simulated
-from their capacitance extraction, and bias and ldo from the schematic, with estimated loads for
-the wires between cells. In that run the regulator bench stopped at ff with "timestep too small"
-(design notes, Benches), so its figures are from `signoff sim signoff/viswell.toml regulator`
-on the tree of the next commit, which caps that bench's step at 100 ps, and that commit's CI run
-repeats them. The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow resistors and
-capacitors) and ff (1.32 V, 85 C, fast resistors and capacitors).
+The figures below come from one whole spec run, `signoff run signoff/viswell.toml --only spec -j 6`
+on a clean clone of commit 35c7bc2 (2026-12-26), six runs side by side. The ring, level shifters,
+samplers and the wires between them are simulated from the drawn core's capacitance extraction,
+and bias and ldo from the schematic. In that run mismatch sample 10 of the ring bench stopped
+with "timestep too small" at 0.397 us. The ring bench now caps its step at 100 ps (commit
+4feee66, design notes, Benches): that deck then finished outside signoff with a span ratio of
+0.696, and the nominal tt deck moved from 105.77 to 105.87 MHz at 0.55 V and from 0.696 to 0.695
+in span ratio. The CI run of the commit that holds this README repeats every row. The corners are
+tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow resistors and capacitors) and ff (1.32 V, 85 C, fast
+resistors and capacitors). Every figure is from transistors (schematic plus extracted core);
+none is from the model.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| tuning_span | at most 0.88 | 0.697 | 0.656 | 0.736 | ring |
+| tuning_span | at most 0.88 | 0.696 | 0.655 | 0.731 | ring |
 | tuning_monotonic | 1 | 1 | 1 | 1 | ring |
-| tuning_span_mismatch | at most 0.88 in 20 samples at tt | 0.694 to 0.700 | | | ring |
-| tuning_monotonic_mismatch | 1 in 20 samples at tt | 1 in all 20 | | | ring |
-| input_current, 85 C | at most 5 nA | 0.106 nA | 0.049 nA | 0.100 nA | leakage |
-| supply_current | at most 30 uA, tt | 15.62 uA | | | converter |
-| regulator_phase_margin | at least 50 deg | 69.8 deg | 75.0 deg | 63.7 deg | regulator |
-| startup_rail | at most 10 us | 1.94 us | 1.96 us | 1.94 us | converter |
-| startup_oscillation | at most 10 us | 1.65 us | 1.86 us | 1.67 us | converter |
+| tuning_span_mismatch | at most 0.88 in 20 samples at tt | 0.695 to 0.700 in 19, sample 10 stopped | | | ring |
+| tuning_monotonic_mismatch | 1 in 20 samples at tt | 1 in 19, sample 10 stopped | | | ring |
+| input_current, 85 C | at most 5 nA | 0.094 nA | 0.066 nA | 0.091 nA | leakage |
+| supply_current | at most 30 uA, tt | 26.96 uA | | | converter |
+| regulator_phase_margin | at least 50 deg | 70.5 deg | 75.6 deg | 65.2 deg | regulator |
+| startup_rail | at most 10 us | 1.94 us | 1.98 us | 1.94 us | converter |
+| startup_oscillation | at most 10 us | 1.81 us | 1.92 us | 1.65 us | converter |
 | startup_reference | at most 10 us | 1.68 us | 1.64 us | 1.77 us | converter |
-| conversion | at most 1% | 0.006% | 0.007% | 0.012% | converter |
-| conversion_typical | at most 0.88, tt | 0.702 | | | transfer |
+| conversion | at most 1% | 0.004% | 0.006% | 0.004% | converter |
+| conversion_typical | at most 0.88, tt | 0.699 | | | transfer |
 | phase_tracking (project row) | at most 2 transitions | 1 | 1 | 2 | converter |
-| rail_ripple (project row) | at most 5 mV | 0.75 mV | 0.54 mV | 1.01 mV | converter |
-| sampler_offset (project row) | at most 50 mV in 20 samples at tt | 1.3 to 59.6 mV, 2 over | | | sampler |
-| sampler_decision (project row) | at most 2 ns in 20 samples at tt | 0.72 to 0.78 ns | | | sampler |
+| rail_ripple (project row) | at most 5 mV | 0.99 mV | 0.77 mV | 1.36 mV | converter |
+| sampler_offset (project row) | at most 50 mV in 20 samples at tt | 0.1 to 12.3 mV, sigma 7.0 mV | | | sampler |
+| sampler_decision (project row) | at most 2 ns in 20 samples at tt | 0.68 to 0.72 ns | | | sampler |
 
-Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 108.6 and 75.7 MHz, ss
-81.8 and 53.7, ff 143.0 and 105.2), the overshoot after a 10 mV vref step (tt 1.2%, ss 0.08%, ff
-4.4%), the supply current at ss and ff (9.7 and 30.7 uA) and the mean count per sample in the
-transfer bench (109.1, 91.4 and 76.6 at 0.55, 0.825 and 1.1 V). The drawn ring runs about 8%
-slower than its schematic (108.6 against 118.3 MHz at 0.55 V and tt), and the supply current at
-tt rose from 13.0 to 15.6 uA with the redrawn sampler and the extracted wiring, which were not
-measured apart.
-sampler_offset misses in 2 of its 20 samples and stands in `signoff/pending`, and so do the rows
-gain, agreement, logic_bench, logic_reset and the three flow rows, and the stretch rows inl and
-code_noise, which are not built yet. The mismatch run of `make mc` is in doc/mismatch.md and the
-crossings in doc/crossings.md.
+Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 105.8 and 73.6 MHz, ss
+79.8 and 52.3, ff 140.5 and 102.6) and at mid-scale in the converter (88.7, 65.0 and 120.5 MHz),
+the local slope at 1.1 V (49.9, 42.9 and 55.8 MHz/V, where the gain row needs 10), the delay from
+a ring phase to its shifter's output and the spread of the five (834 and 47 ps at tt, 1214 and
+70 at ss, 675 and 42 at ff; 78 to 347 ps of spread in the 19 mismatch samples), the overshoot
+after a 10 mV vref step (tt 0.87%, ss 0.09%, ff 3.4%), the supply current at ss and ff (17.0 and
+48.0 uA) and the mean count per sample in the transfer bench (106.1, 88.7 and 74.1 at 0.55,
+0.825 and 1.1 V). The supply current at tt rose from 15.6 uA (estimated wires, CI run of
+2e1b2d2) to 27.0 uA with the drawn core's wiring, the larger sampler input pair and the
+shifters' output inverters, which were not measured apart (design notes, Level shifter and
+sampler). The drawn cells' own rows, from `signoff run` of their configurations on the same
+commit: the shifter's slower edge 481, 822 and 335 ps (at most 1 ns) and the core's ring at
+mid-scale 88.1, 64.8 and 119.3 MHz (60 to 150 MHz) at tt, ss and ff.
+The rows gain, agreement, logic_bench, logic_reset and the three flow rows, and the stretch rows
+inl and code_noise, are not built yet and stand in `signoff/pending`. The mismatch run of
+`make mc` is in doc/mismatch.md and the crossings in doc/crossings.md.
 
 ## Commands
 
@@ -115,31 +125,33 @@ uses, runs `make check` and prints `signoff/pending`. `make mc` writes its table
 
 ## CPU time
 
-Seconds of one run of each bench in the CI run of commit 2e1b2d2, one ngspice thread each, taken
-from the times at which signoff wrote each run's deck and its log (on this 8-core machine, with at
-most eight runs side by side, where a run's CPU time stayed within 2% of its wall time). The
-regulator's are from the `signoff sim` run named above, three runs side by side. The line is each
-bench's budget in the architecture.
+Seconds of one run of each bench in the whole spec run of 35c7bc2 named under Results, one
+ngspice thread each, taken from the times at which signoff wrote each run's deck and its log (six
+runs side by side, with up to two more runs of other work on this 8-core machine). The line is
+each bench's budget in the architecture.
 
 | bench | tt | ss | ff | line |
 |---|---|---|---|---|
-| ring | 63 | 63 | 108 | 120 |
-| ring, each of the 20 mismatch samples | 65 to 73 | | | 120 |
-| leakage, 85 C | 96 | 78 | 132 | 180 |
-| regulator | 115 | 108 | 145 | 180 |
-| sampler, each of the 20 mismatch samples | 10 to 12 | | | 180 |
-| converter | 1007 | 1008 | 1792 | 900 |
-| transfer | 602 | | | 600 |
+| ring | 95 | 92 | 145 | 120 |
+| ring, each of the 19 mismatch samples that finished | 91 to 104 | | | 120 |
+| leakage, 85 C | 117 | 93 | 148 | 180 |
+| regulator | 262 | 190 | 324 | 180 |
+| sampler, each of the 20 mismatch samples | 10 to 17 | | | 180 |
+| converter | 887 | 808 | 1082 | 900 |
+| transfer | 503 | | | 600 |
 
-The converter bench is over its line at every corner and the transfer bench at tt by 2 seconds;
-they stay in `signoff/pending` under cpu_converter and cpu_transfer. Both pay for the charge
-tolerance that ends the simulator stops (design notes, Benches): the core costs about 73
-CPU-seconds per simulated microsecond at tt and 130 at ff. The spec check of that CI run took
-34 minutes of wall time and its planted faults 9 more, and the CI run as a whole took 44 minutes. In the
-CI run of 191668b the same ff converter run took 2,017 seconds and the CI run 51 minutes, so the
-converter's time-out stands at 45 minutes.
+The ring's ff run, the regulator at every corner and the converter's ff run are over their lines
+and stand in `signoff/pending` (cpu_ring, cpu_regulator, cpu_converter). Buffering the level
+shifters' outputs (design notes, Level shifter and sampler) left their latch nodes light and fast,
+and the ring and regulator benches roughly doubled in cost: before it the ring took 63, 63 and
+108 seconds and the regulator 115, 108 and 145 (CI run of 2e1b2d2). The ring deck's 100 ps step
+cap (commit 4feee66) took 94.6 seconds at tt against 92.9 without it, and 125.6 at ff, run side
+by side outside signoff with seven other runs on the machine. The converter and transfer benches
+gained from trapezoidal integration: the converter took 1007, 1008 and 1792 seconds in the CI run
+of 2e1b2d2. The spec check of the run above took 27 minutes of wall time, and the converter's
+time-out is 30 minutes, against 18 for its ff run.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met or not built yet, the cells still to be drawn
-and the planted faults still to be written.
+`signoff/pending` lists every row that is not met or not built yet, the open findings without a
+row of their own, the CPU lines that are missed and the planted faults still to be written.

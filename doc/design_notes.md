@@ -54,19 +54,59 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
   of offset at ss (`signoff run signoff/sampler.toml` on that draft, extracted). set_b coupled about 28 aF more to clk than reset_b, through a clk route on the
   centre line and a Metal3 crossing. Two clk spines, one on each side, and the cross on Metal1
   brought it to 8.9 mV, with set_b at 2.170 fF against reset_b at 2.173 fF.
+- **Sampler offset under mismatch.** The project row sampler_offset read 59.6 and -54.2 mV in
+  2 of its 20 samples at tt (CI run of 2e1b2d2), with a sigma of 22.3 mV over the 100 samples of
+  `make mc`. Runs of the schematic at tt with mismatch left on one group of devices at a time
+  (20 samples each, outside the repository) put 47% of the variance in the latch NMOS M3/M4
+  (0.5/0.13 um), 32% in the input pair (1/0.13 um) and 18% in the bypass NMOS (0.15/0.5 um), the
+  rest under 3% each. The input pair went to 2/0.26 um, the latch NMOS to 1/0.26 um and the
+  bypass to 0.3/1 um (the same W/L), four times the area each; the latch PMOS, tail and SR
+  latch stayed. This was the first attempt on the row. The schematic's sigma fell to 9.7 mV, and
+  the drawn cell (14.0 x 9.65 um, was 8.15 um tall) reads a sigma of 7.0 mV over the 20 samples
+  of the row, none over 12.3 mV (whole spec run of 35c7bc2), and 9.9 mV over the 100 of `make
+  mc`, from -18.7 to 30.0 mV (doc/mismatch.md, at 4feee66), all extracted. Its decision at ss
+  fell from 1.81 to 1.24 ns, because the larger pair draws more current with both inputs near
+  its threshold. The cost is load on the level shifters
+  (Level shifter too slow under the drawn core's load).
 - **Phase delays spread under mismatch (open).** The ring bench prints the delay from each ring
-  phase to its level shifter's output and the spread of the five. Without mismatch the spread is
+  phase to its level shifter's output and the spread of the five. Without mismatch the spread was
   12 ps on the schematic and 144 ps with the drawn cells at tt (CI run of 2e1b2d2), where p0
-  carries the ring's feedback wire. In `make mc` (100 samples, extracted cells, doc/mismatch.md) it reads 72
-  to 460 ps, mean 232 ps, on a mean delay of 940 ps, against about 920 ps between ring
-  transitions at 0.55 V. The shifter's latch is built of 0.15 um devices and limited in current,
-  so its delay is slow and follows their mismatch. A static error in the phase spacing moves the
-  decoded phase of single samples and leaves the mean count alone, and the decode tolerates one
-  bubble. phase_tracking is not yet run under mismatch, so the effect stays unmeasured and the
-  finding stands in the pending list.
+  carried the ring's feedback wire, and `make mc` read 72 to 460 ps, mean 232 ps, on a mean
+  delay of 940 ps, against about 920 ps between ring transitions at 0.55 V. The shifter's latch
+  is built of 0.15 um devices and limited in current, so its delay is slow and follows their
+  mismatch. With the drawn core and the buffered shifters (next notes) the spread is 47 ps at tt
+  without mismatch (whole spec run of 35c7bc2) and 51 to 314 ps, mean 164 ps, on a mean delay
+  of 834 ps in `make mc` at 4feee66 (doc/mismatch.md), against about 950 ps between ring
+  transitions at 0.55 V. A static error in the phase spacing moves the decoded phase of single
+  samples and leaves the mean count alone, and the decode tolerates one bubble. phase_tracking
+  is not yet run under mismatch, so the effect stays unmeasured and the finding stands in the
+  pending list.
 - **Level shifter current.** Output inverters after the latch cost 0.5 uA per copy (a run of an
-  earlier session whose bench was not recorded). The latch nodes now drive the sampler and the
-  logic load directly.
+  earlier session whose bench was not recorded), so the first cut let the latch nodes drive the
+  sampler and the logic load directly. The drawn core's load brought the inverters back (next
+  note).
+- **Level shifter too slow under the drawn core's load.** The shifter's bench loaded out and outb
+  with 4 fF each, and out was a latch node. In the drawn core each output carries 4.7 to 5.3 fF
+  of wire (Layout, Shifter outputs loaded three times over the estimate), and the resized
+  sampler's input pair and the delay cell add up to about 7 fF more. At 7 fF a scratch run of
+  the schematic (outside the repository) read 733, 1326 and 516 ps at tt, ss and ff, over the
+  1 ns row at ss. Inverters on the latch nodes (0.4 um PMOS, 0.3 um NMOS) now drive out and outb,
+  so the samplers' charge and kickback no longer reach the latch, and the bench carries the
+  core's extracted wire, an extracted sampler while it evaluates and the kit delay cell. Out then
+  falls through four stages (inb, latch, latchb, out) and rises through two, and the falling edge
+  read 1083 ps at ss (`signoff run signoff/level_shifter.toml`, extracted, 2026-12-26). Runs of
+  the extracted netlist with device widths edited (outside the repository) showed inb rising
+  210 ps after in fell at ss, because the input inverter's 0.15 um PMOS has only the 0.75 V rail
+  as gate drive, and the latch NMOS setting the rising edge. That PMOS went to 0.6 um and MN1 and
+  MN2 from 0.3 to 0.45 um, and the cell from 6.0 to 8.65 um tall. The row now takes the slower of
+  the two edges: 481, 822 and 335 ps at tt, ss and ff, and 677 ps at ss with 1.32 V (review R7),
+  extracted. The larger input loads each ring phase: core_ring_frequency fell from 96.4 to
+  88.1 MHz at tt (71.2 to 64.8 at ss, 129.1 to 119.3 at ff), and the five shifters' delays now lie
+  34, 52 and 23 ps apart at tt, ss and ff (`signoff run signoff/core.toml`, extracted,
+  2026-12-26). The supply current at tt read 26.96 uA in the whole spec run of 35c7bc2 against
+  15.6 uA in the CI run of 2e1b2d2, under the 30 uA row. The drawn wiring, the sampler's larger
+  input pair and the output inverters arrived together and were not measured apart. The ring and
+  regulator benches also grew slower (Benches).
 
 ## Logic
 
@@ -114,9 +154,21 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
   3. The KLU solver had used 1630 CPU-seconds before the run was stopped by hand, more than the
      default solver for the whole run.
   The 100 sample clocks alone are 10 us of simulation, over 1,100 CPU-seconds at ff, so the line
-  is out of reach for this deck at this accuracy. cpu_converter stays in the pending list. The
-  transfer bench (642 CPU-seconds at tt against 600) now starts its sample clocks at 0.5 us
-  instead of 1 us, 0.5 us of its 7.6 us.
+  is out of reach for this deck at this accuracy. cpu_converter stays in the pending list.
+  Trapezoidal integration was later run over whole runs and the bench uses it: its ff run took
+  1082 CPU-seconds in the whole spec run of 35c7bc2, still over the line.
+- **Transfer bench over its CPU line.** It took 642 CPU-seconds at tt in the CI run of b690207,
+  against a line of 600. The bench holds each of its three input levels for 20 sample clocks, so
+  only its start and its integration could change. Three attempts:
+  1. Sample clocks from 0.5 us instead of 1 us: 602 CPU-seconds in the CI run of 2e1b2d2, but
+     777 in the CI run of 191668b, so the figure moves by a fifth with the machine's load.
+  2. Sample clocks from 0.25 us: 723 against 756 CPU-seconds for the 0.5 us deck, the two run
+     side by side outside signoff with other jobs on the machine, 4% less.
+  3. Trapezoidal integration: 456 CPU-seconds in that same batch, with a count ratio of 0.7009
+     against 0.7011 with gear and every mean count within 0.1.
+  The transfer and converter benches now run trapezoidal integration (Trapezoidal integration
+  failed at the default chgtol). The transfer bench then took 503 CPU-seconds at tt in the whole
+  spec run of 35c7bc2, under its line.
 - **Logic co-simulation tripled the CPU time.** With any XSPICE device in the deck ngspice forces
   trtol to 1, and a 1.5 us run of the converter went from 9,100 to 31,200 time points. The
   converter and transfer decks restore it with `set xtrtol=7`, which brought that run from 148
@@ -185,12 +237,52 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
 - **Regulator bench stalled at ff.** With the level shifter outputs left unloaded, their edges
   shrank the time step at ff until gear stopped at the bias cell's vbp, whatever the tolerances.
   Each output now carries its wire and the gates it drives in the core (5 fF on out, 3 fF on
-  outb), and the bench converges. The eight injected tones are plain series sources, because one
+  outb; since the shifters' outputs were buffered, 12.5 and 11 fF from the core's extraction),
+  and the bench converges. The eight injected tones are plain series sources, because one
   behavioural source that held the whole sum and switched it off made matters worse, and the
   vref step is a second run with the tones at zero.
-- **Trapezoidal integration fails.** At reltol 1e-3 the default trapezoidal method stopped with
-  "timestep too small" at the first sampler evaluation, and in the regulator bench where the
-  injected tones switch off. Every bench uses gear.
+- **Ring and regulator benches slower with the buffered shifters.** After the level shifters'
+  outputs were buffered (Level shifter and sampler), the ring bench took 95, 92 and 145
+  CPU-seconds at tt, ss and ff and the regulator bench 262, 190 and 324 (whole spec run of
+  35c7bc2), against 63, 63 and 108 and 115, 108 and 145 in the CI run of 2e1b2d2. Each shifter
+  has four more devices and two more switching nodes; where the extra time goes was not traced.
+  Attempts on the ff decks of that run, outside signoff with other runs on the machine:
+  1. The regulator deck without the shifters' output loads took 263 CPU-seconds, with the same
+     margin, so the loads are not the cost.
+  2. Trapezoidal integration: the regulator deck took 200 CPU-seconds with a margin of 65.12
+     against 65.23 degrees, still over its line of 180, and the ring deck took 71 against its
+     line of 120. The same ring deck at reltol 1e-4 with trapezoidal integration read 140.13 MHz
+     at 0.55 V, where gear at 1e-3 read 140.48 (0.25% fast) and trapezoidal integration at 1e-3
+     read 139.44 (0.5% slow), so the ring bench keeps gear, the more accurate of the two here.
+  cpu_ring and cpu_regulator stand in the pending list.
+- **Ring bench stopped across a shifter flip.** In the whole spec run of 35c7bc2, mismatch sample
+  10 of the ring bench at tt stopped with "timestep too small" at 397.48 ns, naming the well
+  diode (the kit's ddnwpsub that stands for the well's junction to the substrate), and the 52
+  other runs finished. The same deck run alone stopped at the same time point. Every node saved
+  to the stop showed the last four steps at about 200 ps while level shifter 0 flipped:
+  its inb fell from 0.73 to 0.11 V, latchb from 1.18 to 0.73 V, and latch undershot to -79 mV,
+  and the next step failed. The same deck with its step capped at 100 ps, the regulator bench's
+  cap, ran to the end with a span ratio of 0.696; on the nominal tt deck the cap cost 94.6
+  against 92.9 CPU-seconds and moved the ring from 105.77 to 105.87 MHz at 0.55 V. The ring
+  bench now caps its step at 100 ps. A run of that deck with a shorter window (tran to 398 ns
+  from 390 ns, whose default step limit is 160 ps) also passed the point, which fits a step that
+  is too long for the flip rather than a fault in the well diode. With the cap, `make mc` at
+  4feee66 finished all 100 of its ring samples. In `make crossings` at 35c7bc2 the start-up
+  bench's ff run then stopped the same way at 5.343 us, naming the same diode, while shifter 3
+  flipped (its inb fell from 0.72 to 0.03 V over steps of 106, 157 and 150 ps and its latch
+  undershot to -59 mV, nodes saved on a rerun of that deck that stopped at the same point). With
+  the 100 ps cap that deck ran to the end (827 CPU-seconds), and the start-up bench caps its step
+  too (commit 62d503d); its seven crossing and corner runs were made again with it.
+- **Trapezoidal integration failed at the default chgtol.** At reltol 1e-3 the default
+  trapezoidal method stopped with "timestep too small" at the first sampler evaluation, and in
+  the regulator bench where the injected tones switch off. With chgtol 1e-15 (Simulator stops at
+  latch regeneration) the converter's ff deck ran through on trapezoidal integration (attempt 2
+  on the converter's CPU line), and so did the transfer deck, so both benches use it now. Side
+  by side outside signoff, on the working tree that became 27ea6c8 before its sampler was
+  resized, the converter's tt deck took 1576 CPU-seconds with gear (312,209 time points) and 940
+  with trapezoidal integration (166,364). The ring read 96.948 against 96.845 MHz, the mean count
+  96.96 against 96.84, and phase_tracking 1 in both. The transfer deck gave a count ratio of
+  0.7011 with gear and 0.7009 with trapezoidal integration. Every other bench keeps gear.
 - **Input current read high.** With 200 ps steps the mean well current read 1.4 nA at tt and
   85 C, and tightening reltol to 1e-5 alone still gave 0.6 nA. Runs with 20 ps steps read
   20 to 40 pA with either sign, so the error is the integration of the well's kickback charge.
@@ -212,6 +304,19 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
   0.90 ns at tt and 1.55 ns at ss (`signoff run signoff/sampler.toml` on that draft, with the
   bench of that time, whose logs are not kept). Shared gate columns and short Metal2 cross links cut the
   wiring to 2.2 fF.
+- **Shifter outputs loaded three times over the estimate.** The drawn core puts the five shifters
+  in one 14 um row under the ring's taps and the five samplers 15 um apart above them, so each
+  out and outb pair is folded to an equal 59 um. Extracted, these wires carry 4.7 to 5.3 fF
+  each, against the 2 fF (out) and 1 fF (outb) that core.spice had estimated, and about 1.8 fF
+  of that is between out and outb. The phase wires came out at 0.70 to 0.80 fF against 1.5, the
+  well at 0.46 against 3 and clk at 6.5 against 8 (`signoff run signoff/core.toml`, net totals
+  less the cells' own). With the drawn core the ring runs faster than with the estimates (114.7
+  against 108.6 MHz at 0.55 V and tt in a ring bench run while the core was being drawn, whose
+  log is not kept). On the tree of 27ea6c8 the row core_ring_frequency read 96.4, 71.2 and
+  129.1 MHz at mid-scale at tt, ss and ff, with the five shifters' delays 62, 98 and 52 ps apart
+  (`signoff run signoff/core.toml`, extracted). The shifters' own bench still loaded each output
+  with 4 fF, so the shifter was resized (Level shifter and sampler, Level shifter too slow under
+  the drawn core's load).
 - **Magic's box left in a generated device cell.** In batch mode, after the device cells are
   made, Magic kept its box in the last one, and getcell placed nothing. The scripts load the
   top cell and reset the box before placing.
