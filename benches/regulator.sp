@@ -1,7 +1,11 @@
 * regulator: ring-rail loop gain with the ring running, and vref step response
 
 .param base=0.5e6 tone=2m
-.param tonesoff=3u tjump=0.8u tstop=1.8u vstep=10m
+.param tonesoff=2.5u tjump=0.6u tstop=1.4u vstep=10m
+* The tones run 0.5 us before the 2 us window of the DFT, and the step comes 0.6 us into its run
+* and is read 0.6 to 0.8 us after it. These windows with trapezoidal integration, against 1 us
+* and 0.8 us of settling with gear before, moved the margin by 0.11 degrees at ff and the
+* overshoot from 3.43 to 3.50%, and halved the cost (design notes, Benches).
 .csparam base={base}
 .csparam tone={tone}
 .csparam tonesoff={tonesoff}
@@ -70,7 +74,7 @@ efb fc 0 fb1 0 1
 rfb fc vflt 1k
 cfb vflt 0 10p
 
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 
 .control
 set num_threads=1

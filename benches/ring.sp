@@ -32,7 +32,10 @@ xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
 xwell well 0 ddnwpsub w=12u l=3u
 
 .ic v(xcore.p0)=0 v(xcore.p1)={vref} v(xcore.p2)=0
-.option method=gear reltol=1e-3
+.option method=trap reltol=5e-4
+* Trapezoidal integration at reltol 5e-4: at ff the ring reads 140.04 MHz at 0.55 V against
+* 140.13 at reltol 1e-4, within 0.1%, and costs 110 CPU-seconds against 127 for gear at 1e-3,
+* which reads 140.25 (design notes, Benches).
 
 .control
 set num_threads=1

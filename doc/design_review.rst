@@ -44,12 +44,14 @@ found D3 and the drawn core D4. Each row names the run that now covers the case.
      - serious for the CI aim
      - The transfer bench starts from a settled operating point with its sample clocks at
        0.25 us, the converter's sample clocks start at 3 us, and both run trapezoidal
-       integration. Not yet met: the converter bench takes 1082 CPU-seconds at ff against its
-       line of 900, and since the level shifters were buffered (D4) the ring bench takes 145 at
-       ff against 120 and the regulator bench 190 to 324 against 180 (pending list,
-       cpu_converter, cpu_ring and cpu_regulator). The transfer bench takes 503 against 600.
+       integration. The buffered level shifters of D4 doubled the ring and regulator benches,
+       which now run trapezoidal integration too, and the regulator bench settles for 0.5 us
+       instead of 1 us. Not yet met: the converter bench takes 1082 CPU-seconds at ff against
+       its line of 900, and the ring bench 116 at ff against 120, too close to count (pending
+       list, cpu_converter and cpu_ring). The regulator takes 125 to 159 against 180 and the
+       transfer bench 503 against 600.
      - CPU time of every bench at every corner in the README, from the whole spec run of
-       35c7bc2.
+       35c7bc2 and, for the ring and regulator, the ``signoff sim`` run named there.
    * - R5
      - The square-root law leaves about 7.5% of full scale after two-point trim against the 4%
        of the INL stretch row.

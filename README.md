@@ -47,26 +47,28 @@ input pins, so the analog supply current excludes them.
 ## Results
 
 The figures below come from one whole spec run, `signoff run signoff/viswell.toml --only spec -j 6`
-on a clean clone of commit 35c7bc2 (2026-12-26), six runs side by side. The ring, level shifters,
-samplers and the wires between them are simulated from the drawn core's capacitance extraction,
-and bias and ldo from the schematic. In that run mismatch sample 10 of the ring bench stopped
-with "timestep too small" at 0.397 us. The ring bench now caps its step at 100 ps (commit
-4feee66, design notes, Benches): that deck then finished outside signoff with a span ratio of
-0.696, and the nominal tt deck moved from 105.77 to 105.87 MHz at 0.55 V and from 0.696 to 0.695
-in span ratio. The CI run of the commit that holds this README repeats every row. The corners are
+on a clean clone of commit 35c7bc2 (2026-12-26), six runs side by side, except the ring and
+regulator rows. The ring, level shifters, samplers and the wires between them are simulated from
+the drawn core's capacitance extraction, and bias and ldo from the schematic. In that run
+mismatch sample 10 of the ring bench stopped with "timestep too small" at 0.397 us, and the ring
+bench now caps its step at 100 ps (commit 4feee66). The ring and regulator benches then moved to
+trapezoidal integration for their CPU lines (design notes, Benches), so their rows come from
+`signoff sim signoff/viswell.toml ring regulator --corner tt,ss,ff --samples 20` on the tree of
+the commit that holds this README, in which every deck finished. The CI run of that commit
+repeats every row. The corners are
 tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow resistors and capacitors) and ff (1.32 V, 85 C, fast
 resistors and capacitors). Every figure is from transistors (schematic plus extracted core);
 none is from the model.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| tuning_span | at most 0.88 | 0.696 | 0.655 | 0.731 | ring |
+| tuning_span | at most 0.88 | 0.695 | 0.655 | 0.731 | ring |
 | tuning_monotonic | 1 | 1 | 1 | 1 | ring |
-| tuning_span_mismatch | at most 0.88 in 20 samples at tt | 0.695 to 0.700 in 19, sample 10 stopped | | | ring |
-| tuning_monotonic_mismatch | 1 in 20 samples at tt | 1 in 19, sample 10 stopped | | | ring |
+| tuning_span_mismatch | at most 0.88 in 20 samples at tt | 0.693 to 0.700 (also 0.652 to 0.662 at ss and 0.730 to 0.734 at ff) | | | ring |
+| tuning_monotonic_mismatch | 1 in 20 samples at tt | 1 in all 20 (and at ss and ff) | | | ring |
 | input_current, 85 C | at most 5 nA | 0.094 nA | 0.066 nA | 0.091 nA | leakage |
 | supply_current | at most 30 uA, tt | 26.96 uA | | | converter |
-| regulator_phase_margin | at least 50 deg | 70.5 deg | 75.6 deg | 65.2 deg | regulator |
+| regulator_phase_margin | at least 50 deg | 70.5 deg | 75.6 deg | 65.1 deg | regulator |
 | startup_rail | at most 10 us | 1.94 us | 1.98 us | 1.94 us | converter |
 | startup_oscillation | at most 10 us | 1.81 us | 1.92 us | 1.65 us | converter |
 | startup_reference | at most 10 us | 1.68 us | 1.64 us | 1.77 us | converter |
@@ -77,12 +79,12 @@ none is from the model.
 | sampler_offset (project row) | at most 50 mV in 20 samples at tt | 0.1 to 12.3 mV, sigma 7.0 mV | | | sampler |
 | sampler_decision (project row) | at most 2 ns in 20 samples at tt | 0.68 to 0.72 ns | | | sampler |
 
-Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 105.8 and 73.6 MHz, ss
-79.8 and 52.3, ff 140.5 and 102.6) and at mid-scale in the converter (88.7, 65.0 and 120.5 MHz),
-the local slope at 1.1 V (49.9, 42.9 and 55.8 MHz/V, where the gain row needs 10), the delay from
-a ring phase to its shifter's output and the spread of the five (834 and 47 ps at tt, 1214 and
-70 at ss, 675 and 42 at ff; 78 to 347 ps of spread in the 19 mismatch samples), the overshoot
-after a 10 mV vref step (tt 0.87%, ss 0.09%, ff 3.4%), the supply current at ss and ff (17.0 and
+Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 105.7 and 73.4 MHz, ss
+79.7 and 52.2, ff 140.0 and 102.3) and at mid-scale in the converter (88.7, 65.0 and 120.5 MHz),
+the local slope at 1.1 V (49.9, 42.9 and 57.9 MHz/V, where the gain row needs 10), the delay from
+a ring phase to its shifter's output and the spread of the five (843 and 35 ps at tt, 1214 and
+71 at ss, 687 and 44 at ff), the overshoot after a 10 mV vref step (tt 0.92%, ss 0.13%, ff
+3.5%), the supply current at ss and ff (17.0 and
 48.0 uA) and the mean count per sample in the transfer bench (106.1, 88.7 and 74.1 at 0.55,
 0.825 and 1.1 V). The supply current at tt rose from 15.6 uA (estimated wires, CI run of
 2e1b2d2) to 27.0 uA with the drawn core's wiring, the larger sampler input pair and the
@@ -125,31 +127,34 @@ uses, runs `make check` and prints `signoff/pending`. `make mc` writes its table
 
 ## CPU time
 
-Seconds of one run of each bench in the whole spec run of 35c7bc2 named under Results, one
-ngspice thread each, taken from the times at which signoff wrote each run's deck and its log (six
-runs side by side, with up to two more runs of other work on this 8-core machine). The line is
-each bench's budget in the architecture.
+Seconds of one run of each bench, one ngspice thread each, taken from the times at which signoff
+wrote each run's deck and its log. The ring and regulator figures are from the `signoff sim` run
+named under Results (five runs side by side, with up to three runs of a CI run beside them), the
+others from the whole spec run of 35c7bc2 (six runs side by side, with up to two runs of other
+work beside them), on this 8-core machine. The line is each bench's budget in the architecture.
 
 | bench | tt | ss | ff | line |
 |---|---|---|---|---|
-| ring | 95 | 92 | 145 | 120 |
-| ring, each of the 19 mismatch samples that finished | 91 to 104 | | | 120 |
+| ring | 91 | 88 | 116 | 120 |
+| ring, each of the 20 mismatch samples | 88 to 99 | | | 120 |
 | leakage, 85 C | 117 | 93 | 148 | 180 |
-| regulator | 262 | 190 | 324 | 180 |
+| regulator | 148 | 125 | 159 | 180 |
 | sampler, each of the 20 mismatch samples | 10 to 17 | | | 180 |
 | converter | 887 | 808 | 1082 | 900 |
 | transfer | 503 | | | 600 |
 
-The ring's ff run, the regulator at every corner and the converter's ff run are over their lines
-and stand in `signoff/pending` (cpu_ring, cpu_regulator, cpu_converter). Buffering the level
-shifters' outputs (design notes, Level shifter and sampler) left their latch nodes light and fast,
-and the ring and regulator benches roughly doubled in cost: before it the ring took 63, 63 and
-108 seconds and the regulator 115, 108 and 145 (CI run of 2e1b2d2). The ring deck's 100 ps step
-cap (commit 4feee66) took 94.6 seconds at tt against 92.9 without it, and 125.6 at ff, run side
-by side outside signoff with seven other runs on the machine. The converter and transfer benches
-gained from trapezoidal integration: the converter took 1007, 1008 and 1792 seconds in the CI run
-of 2e1b2d2. The spec check of the run above took 27 minutes of wall time, and the converter's
-time-out is 30 minutes, against 18 for its ff run.
+The converter's ff run is over its line and stands in `signoff/pending` (cpu_converter). The
+ring's ff run is 3% under its line, less than a CI run's load has moved these figures, so it
+stays listed too (cpu_ring). In the CI run of cc00116, where the ring and regulator still ran
+gear, the ring took 110, 107 and 149 seconds and the regulator 254, 188 and 315. Buffering the
+level shifters' outputs (design notes, Level shifter and sampler) had roughly doubled both
+benches: before it the ring took 63, 63 and 108 seconds and the regulator 115, 108 and 145 (CI
+run of 2e1b2d2). Trapezoidal integration, at reltol 5e-4 for the ring, and shorter settling in
+the regulator bench brought them back (design notes, Benches). The converter took 1007, 1008 and
+1792 seconds in the CI run of 2e1b2d2, before it moved to trapezoidal integration. The spec check
+of the whole run of 35c7bc2 took 27 minutes of wall time, and the converter's time-out is 30
+minutes, against 18 for its ff run. The CI run of cc00116 took 43 minutes, 16 of them for the
+planted faults.
 
 ## Open items
 

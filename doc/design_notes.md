@@ -253,8 +253,22 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
      against 65.23 degrees, still over its line of 180, and the ring deck took 71 against its
      line of 120. The same ring deck at reltol 1e-4 with trapezoidal integration read 140.13 MHz
      at 0.55 V, where gear at 1e-3 read 140.48 (0.25% fast) and trapezoidal integration at 1e-3
-     read 139.44 (0.5% slow), so the ring bench keeps gear, the more accurate of the two here.
-  cpu_ring and cpu_regulator stand in the pending list.
+     read 139.44 (0.5% slow), so the ring bench kept gear, the more accurate of the two here.
+  3. Side by side on the ff decks (with the ring's 100 ps cap, four runs beside the three
+     converter runs of a CI run): the ring deck with trapezoidal integration at reltol 5e-4 took
+     110 CPU-seconds against 127 with gear and read 140.04 MHz at 0.55 V, within 0.1% of the
+     reltol 1e-4 reference, against 140.25 with gear. The regulator deck with trapezoidal
+     integration and shorter settling (the tones 0.5 us before the DFT window instead of 1 us,
+     the step 0.6 us into its run instead of 0.8 us, read 0.6 to 0.8 us after it) took 163
+     against 325 and read a margin of 65.12 against 65.23 degrees, an overshoot of 3.50 against
+     3.43% and a ripple of 1.11 against 1.10 mV. Both benches now run so. In `signoff sim
+     signoff/viswell.toml ring regulator --corner tt,ss,ff --samples 20` on the tree that became
+     the next commit (five runs side by side), every ring deck finished at tt, ss and ff and in
+     20 mismatch samples at each, and the regulator at every corner. The ring took 91, 88 and
+     116 CPU-seconds at tt, ss and ff and 88 to 99 in the tt samples, and the regulator 148, 125
+     and 159, against lines of 120 and 180.
+  cpu_ring stays in the pending list: 116 seconds at ff is 3% under its line, and a CI run's
+  load has moved these figures by more than that.
 - **Ring bench stopped across a shifter flip.** In the whole spec run of 35c7bc2, mismatch sample
   10 of the ring bench at tt stopped with "timestep too small" at 397.48 ns, naming the well
   diode (the kit's ddnwpsub that stands for the well's junction to the substrate), and the 52
@@ -282,7 +296,9 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
   resized, the converter's tt deck took 1576 CPU-seconds with gear (312,209 time points) and 940
   with trapezoidal integration (166,364). The ring read 96.948 against 96.845 MHz, the mean count
   96.96 against 96.84, and phase_tracking 1 in both. The transfer deck gave a count ratio of
-  0.7011 with gear and 0.7009 with trapezoidal integration. Every other bench keeps gear.
+  0.7011 with gear and 0.7009 with trapezoidal integration. The ring and regulator benches took
+  it up later (Ring and regulator benches slower with the buffered shifters); the others keep
+  gear.
 - **Input current read high.** With 200 ps steps the mean well current read 1.4 nA at tt and
   85 C, and tightening reltol to 1e-5 alone still gave 0.6 nA. Runs with 20 ps steps read
   20 to 40 pA with either sign, so the error is the integration of the well's kickback charge.
