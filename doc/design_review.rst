@@ -47,11 +47,11 @@ found D3 and the drawn core D4. Each row names the run that now covers the case.
        integration. The buffered level shifters of D4 doubled the ring and regulator benches,
        which now run trapezoidal integration too, and the regulator bench settles for 0.5 us
        instead of 1 us. Not yet met: the converter bench takes 1082 CPU-seconds at ff against
-       its line of 900, and the ring bench 116 at ff against 120, too close to count (pending
-       list, cpu_converter and cpu_ring). The regulator takes 125 to 159 against 180 and the
-       transfer bench 503 against 600.
-     - CPU time of every bench at every corner in the README, from the whole spec run of
-       35c7bc2 and, for the ring and regulator, the ``signoff sim`` run named there.
+       its line of 900 (1148 in the CI run of d1a6e67), the regulator bench 181 at ff against
+       180 in that CI run, and the ring bench 119 at ff against 120, too close to count (pending
+       list, cpu_converter, cpu_regulator and cpu_ring). The transfer bench takes 531 against
+       600.
+     - CPU time of every bench at every corner in the README, from the CI run of d1a6e67.
    * - R5
      - The square-root law leaves about 7.5% of full scale after two-point trim against the 4%
        of the INL stretch row.

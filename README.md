@@ -54,8 +54,9 @@ mismatch sample 10 of the ring bench stopped with "timestep too small" at 0.397 
 bench now caps its step at 100 ps (commit 4feee66). The ring and regulator benches then moved to
 trapezoidal integration for their CPU lines (design notes, Benches), so their rows come from
 `signoff sim signoff/viswell.toml ring regulator --corner tt,ss,ff --samples 20` on the tree of
-the commit that holds this README, in which every deck finished. The CI run of that commit
-repeats every row. The corners are
+commit d1a6e67, in which every deck finished. The CI run of d1a6e67 repeated every row and met
+each one (16 of the 23 items of its spec check; the other 7 are the rows not built yet), with
+the same ring and regulator figures. The corners are
 tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow resistors and capacitors) and ff (1.32 V, 85 C, fast
 resistors and capacitors). Every figure is from transistors (schematic plus extracted core);
 none is from the model.
@@ -127,34 +128,36 @@ uses, runs `make check` and prints `signoff/pending`. `make mc` writes its table
 
 ## CPU time
 
-Seconds of one run of each bench, one ngspice thread each, taken from the times at which signoff
-wrote each run's deck and its log. The ring and regulator figures are from the `signoff sim` run
-named under Results (five runs side by side, with up to three runs of a CI run beside them), the
-others from the whole spec run of 35c7bc2 (six runs side by side, with up to two runs of other
-work beside them), on this 8-core machine. The line is each bench's budget in the architecture.
+Seconds of one run of each bench in the CI run of commit d1a6e67 (`.ci/run` on a clean clone,
+2026-12-26), one ngspice thread each, taken from the times at which signoff wrote each run's deck
+and its log, on this 8-core machine with at most eight runs side by side. The line is each
+bench's budget in the architecture.
 
 | bench | tt | ss | ff | line |
 |---|---|---|---|---|
-| ring | 91 | 88 | 116 | 120 |
-| ring, each of the 20 mismatch samples | 88 to 99 | | | 120 |
-| leakage, 85 C | 117 | 93 | 148 | 180 |
-| regulator | 148 | 125 | 159 | 180 |
-| sampler, each of the 20 mismatch samples | 10 to 17 | | | 180 |
-| converter | 887 | 808 | 1082 | 900 |
-| transfer | 503 | | | 600 |
+| ring | 87 | 87 | 119 | 120 |
+| ring, each of the 20 mismatch samples | 85 to 93 | | | 120 |
+| leakage, 85 C | 123 | 102 | 158 | 180 |
+| regulator | 159 | 129 | 181 | 180 |
+| sampler, each of the 20 mismatch samples | 10 to 15 | | | 180 |
+| converter | 922 | 826 | 1148 | 900 |
+| transfer | 531 | | | 600 |
 
-The converter's ff run is over its line and stands in `signoff/pending` (cpu_converter). The
-ring's ff run is 3% under its line, less than a CI run's load has moved these figures, so it
-stays listed too (cpu_ring). In the CI run of cc00116, where the ring and regulator still ran
-gear, the ring took 110, 107 and 149 seconds and the regulator 254, 188 and 315. Buffering the
-level shifters' outputs (design notes, Level shifter and sampler) had roughly doubled both
-benches: before it the ring took 63, 63 and 108 seconds and the regulator 115, 108 and 145 (CI
-run of 2e1b2d2). Trapezoidal integration, at reltol 5e-4 for the ring, and shorter settling in
-the regulator bench brought them back (design notes, Benches). The converter took 1007, 1008 and
-1792 seconds in the CI run of 2e1b2d2, before it moved to trapezoidal integration. The spec check
-of the whole run of 35c7bc2 took 27 minutes of wall time, and the converter's time-out is 30
-minutes, against 18 for its ff run. The CI run of cc00116 took 43 minutes, 16 of them for the
-planted faults.
+The converter at tt and ff and the regulator at ff are over their lines and stand in
+`signoff/pending` (cpu_converter, cpu_regulator). The ring's ff run is one second under its line,
+less than a run's load moves these figures, so it stays listed too (cpu_ring). In the whole spec
+run of 35c7bc2 the converter took 887, 808 and 1082 seconds, and in the `signoff sim` run named
+under Results the ring took 91, 88 and 116 and the regulator 148, 125 and 159. In the CI run of
+cc00116, where the ring and regulator still ran gear, the ring took 110, 107 and 149 seconds and
+the regulator 254, 188 and 315. Buffering the level shifters' outputs (design notes, Level
+shifter and sampler) had roughly doubled both benches: before it the ring took 63, 63 and 108
+seconds and the regulator 115, 108 and 145 (CI run of 2e1b2d2). Trapezoidal integration, at
+reltol 5e-4 for the ring, and shorter settling in the regulator bench halved the regulator and
+took a fifth off the ring (design notes, Benches). The converter took 1007, 1008 and 1792
+seconds in the CI run of 2e1b2d2, before it moved to trapezoidal integration. The converter's
+time-out is 30 minutes, against 19 for its ff run in the CI run of d1a6e67. That CI run took 33
+minutes, its spec check 25 and its planted faults 7; the CI run of cc00116 took 43, 16 of them
+for the faults.
 
 ## Open items
 

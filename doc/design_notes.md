@@ -267,8 +267,9 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
      20 mismatch samples at each, and the regulator at every corner. The ring took 91, 88 and
      116 CPU-seconds at tt, ss and ff and 88 to 99 in the tt samples, and the regulator 148, 125
      and 159, against lines of 120 and 180.
-  cpu_ring stays in the pending list: 116 seconds at ff is 3% under its line, and a CI run's
-  load has moved these figures by more than that.
+  In the CI run of d1a6e67 the ring took 87, 87 and 119 CPU-seconds and the regulator 159, 129
+  and 181, one second over its line at ff. cpu_ring (one second under) and cpu_regulator stay in
+  the pending list.
 - **Ring bench stopped across a shifter flip.** In the whole spec run of 35c7bc2, mismatch sample
   10 of the ring bench at tt stopped with "timestep too small" at 397.48 ns, naming the well
   diode (the kit's ddnwpsub that stands for the well's junction to the substrate), and the 52
