@@ -119,8 +119,10 @@ found D3 and the drawn core D4. Each row names the run that now covers the case.
        deck stopped at ff in the CI run of 2e1b2d2 and now caps its step at 100 ps (design
        notes, Benches). With the buffered level shifters of D4, mismatch sample 10 of the ring
        bench stopped at 397.48 ns in the whole spec run of 35c7bc2, after 200 ps steps across a
-       shifter flip, and the ring bench caps its step at 100 ps too. ``make mc`` at 4feee66 and
-       the CI run that follows cover it.
+       shifter flip, and the ring bench caps its step at 100 ps too; the start-up bench's ff
+       crossing run stopped the same way at 5.343 us and caps its step since 62d503d. ``make mc``
+       at 4feee66 (all 100 ring samples), the start-up crossings made again at 62d503d and the CI
+       runs of d1a6e67 and 2478bcc (every deck finished) cover it.
    * - D2
      - In a run of the ff converter deck cut at 7.9 us, with the default chgtol and rshunt 1e11,
        sampler s0 fell from 1 to 0 during precharge and phase_tracking read 4 transitions.
@@ -151,6 +153,7 @@ found D3 and the drawn core D4. Each row names the run that now covers the case.
      - Inverters on the latch nodes drive out and outb, the input inverter's PMOS is 0.6 um and
        the latch NMOS 0.45 um. The bench carries the core's extracted wire, an extracted sampler
        while it evaluates and the kit delay cell, and its row takes the slower of the two edges:
-       481, 822 and 335 ps at tt, ss and ff, extracted (design notes, Level shifter and sampler).
+       481, 822 and 335 ps at tt, ss and ff, extracted, in the CI run of 2478bcc (design notes,
+       Level shifter and sampler).
      - ``signoff/level_shifter.toml``, row shift_delay at tt, ss and ff in ``make check``, and
        ``signoff/core.toml``, row core_ring_frequency on the drawn core.

@@ -10,7 +10,6 @@ units microns
 # The drawing is centred on x = 0 and shifted right by half the cell width, so the cell starts at
 # the origin. The out half is on the right, the outb half on the left.
 set half_width 1.4
-set height 8.7
 
 proc paint_box {layer x1 y1 x2 y2} {
     global half_width
@@ -62,7 +61,8 @@ set x_p1 -0.635
 set x_p2 0.635
 
 # Row centres, bottom to top. Rails are 0.3 um high. The input PMOS is 0.6 um wide from 0.925 um up,
-# and the latch NMOS 0.45 um wide, each 0.31 um inside or outside the n-well edges.
+# 0.385 um inside its n-well's top edge, and the latch NMOS 0.45 um wide, 0.31 um below the upper
+# n-well.
 set y_vring 0.39
 set y_pi 1.225
 set y_in 1.91

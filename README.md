@@ -56,9 +56,8 @@ trapezoidal integration for their CPU lines (design notes, Benches), so their ro
 `signoff sim signoff/viswell.toml ring regulator --corner tt,ss,ff --samples 20` on the tree of
 commit d1a6e67, in which every deck finished. The CI run of d1a6e67 repeated every row and met
 each one (16 of the 23 items of its spec check; the other 7 are the rows not built yet), with
-the same ring and regulator figures. The corners are
-tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow resistors and capacitors) and ff (1.32 V, 85 C, fast
-resistors and capacitors). Every figure is from transistors (schematic plus extracted core);
+the same ring and regulator figures. The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow
+resistors and capacitors) and ff (1.32 V, 85 C, fast resistors and capacitors). Every figure is from transistors (schematic plus extracted core);
 none is from the model.
 
 | row | limit | tt | ss | ff | bench |
@@ -85,17 +84,18 @@ Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 105.7 an
 the local slope at 1.1 V (49.9, 42.9 and 57.9 MHz/V, where the gain row needs 10), the delay from
 a ring phase to its shifter's output and the spread of the five (843 and 35 ps at tt, 1214 and
 71 at ss, 687 and 44 at ff), the overshoot after a 10 mV vref step (tt 0.92%, ss 0.13%, ff
-3.5%), the supply current at ss and ff (17.0 and
-48.0 uA) and the mean count per sample in the transfer bench (106.1, 88.7 and 74.1 at 0.55,
-0.825 and 1.1 V). The supply current at tt rose from 15.6 uA (estimated wires, CI run of
+3.5%), the supply current at ss and ff (17.0 and 48.0 uA) and the mean count per sample in the
+transfer bench (106.1, 88.7 and 74.1 at 0.55, 0.825 and 1.1 V). The supply current at tt rose from 15.6 uA (estimated wires, CI run of
 2e1b2d2) to 27.0 uA with the drawn core's wiring, the larger sampler input pair and the
 shifters' output inverters, which were not measured apart (design notes, Level shifter and
-sampler). The drawn cells' own rows, from `signoff run` of their configurations on the same
-commit: the shifter's slower edge 481, 822 and 335 ps (at most 1 ns) and the core's ring at
-mid-scale 88.1, 64.8 and 119.3 MHz (60 to 150 MHz) at tt, ss and ff.
+sampler). The drawn cells' own rows, extracted, from `signoff run` of their configurations in
+the CI run of 2478bcc: the shifter's slower edge 481, 822 and 335 ps (at most 1 ns) and the
+core's ring at mid-scale 88.1, 64.8 and 119.3 MHz (60 to 150 MHz) at tt, ss and ff.
 The rows gain, agreement, logic_bench, logic_reset and the three flow rows, and the stretch rows
 inl and code_noise, are not built yet and stand in `signoff/pending`. The mismatch run of
-`make mc` is in doc/mismatch.md and the crossings in doc/crossings.md.
+`make mc` is in doc/mismatch.md (at 4feee66) and the crossings in doc/crossings.md (at 35c7bc2,
+the start-up runs at 62d503d), both extracted and both made while the ring and regulator
+benches still ran gear at reltol 1e-3.
 
 ## Commands
 

@@ -94,16 +94,18 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
   so the samplers' charge and kickback no longer reach the latch, and the bench carries the
   core's extracted wire, an extracted sampler while it evaluates and the kit delay cell. Out then
   falls through four stages (inb, latch, latchb, out) and rises through two, and the falling edge
-  read 1083 ps at ss (`signoff run signoff/level_shifter.toml`, extracted, 2026-12-26). Runs of
+  read 1083 ps at ss (`signoff run signoff/level_shifter.toml` on that first buffered draft,
+  extracted, 2026-12-26). Runs of
   the extracted netlist with device widths edited (outside the repository) showed inb rising
   210 ps after in fell at ss, because the input inverter's 0.15 um PMOS has only the 0.75 V rail
   as gate drive, and the latch NMOS setting the rising edge. That PMOS went to 0.6 um and MN1 and
   MN2 from 0.3 to 0.45 um, and the cell from 6.0 to 8.65 um tall. The row now takes the slower of
-  the two edges: 481, 822 and 335 ps at tt, ss and ff, and 677 ps at ss with 1.32 V (review R7),
-  extracted. The larger input loads each ring phase: core_ring_frequency fell from 96.4 to
-  88.1 MHz at tt (71.2 to 64.8 at ss, 129.1 to 119.3 at ff), and the five shifters' delays now lie
-  34, 52 and 23 ps apart at tt, ss and ff (`signoff run signoff/core.toml`, extracted,
-  2026-12-26). The supply current at tt read 26.96 uA in the whole spec run of 35c7bc2 against
+  the two edges: 481, 822 and 335 ps at tt, ss and ff (extracted, CI run of 2478bcc), and 677 ps
+  at ss with 1.32 V (review R7, `make crossings` at 35c7bc2). The larger input loads each ring
+  phase: core_ring_frequency fell from 96.4 to 88.1 MHz at tt (71.2 to 64.8 at ss, 129.1 to
+  119.3 at ff, extracted, CI run of 2478bcc), and the five shifters' delays now lie 34, 52 and
+  23 ps apart at tt, ss and ff (`signoff run signoff/core.toml` on the working tree that became
+  35c7bc2, extracted). The supply current at tt read 26.96 uA in the whole spec run of 35c7bc2 against
   15.6 uA in the CI run of 2e1b2d2, under the 30 uA row. The drawn wiring, the sampler's larger
   input pair and the output inverters arrived together and were not measured apart. The ring and
   regulator benches also grew slower (Benches).
