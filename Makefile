@@ -4,7 +4,8 @@ CORNERS := tt ss ff
 CELLS := bias ldo ring level_shifter sampler
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-COSIM_RTL := rtl/reset_sync.sv rtl/gray_counter.sv rtl/phase_decode.sv rtl/viswell_logic.sv rtl/viswell_cosim.sv
+COSIM_RTL := rtl/reset_sync.sv rtl/gray_counter.sv rtl/phase_decode.sv rtl/sinc2_decimator.sv \
+  rtl/viswell_logic.sv rtl/viswell_cosim.sv
 COSIM := build/cosim/viswell_cosim.so
 DRAWN := ring level_shifter sampler core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -12,7 +13,8 @@ GDS := $(DRAWN:%=build/layout/%.gds)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist cosim layout extract rules check test signoff sim test-logic mc crossings clean
+.PHONY: all netlist cosim layout extract rules check test signoff sim test-logic mc crossings model \
+  linearity plots decim-flow clean
 
 all: netlist cosim
 
@@ -100,6 +102,33 @@ crossings: all layout
 	  --out build/crossings_startup
 	-signoff sim signoff/level_shifter.toml level_shifter_delay --corner ss --at vdd=1.32 \
 	  --samples 0 --out build/crossings_shifter
+
+# MODEL
+# The model bench at the three corners, each fitted from its own extracted-core tables, and the
+# model's counts beside the core's.
+MODEL_JOBS ?= 3
+
+model: all layout
+	signoff sim signoff/viswell.toml model --corner tt,ss,ff --samples 0 -j $(MODEL_JOBS) \
+	  --out build/model
+	python3 model/compare.py build/model/spec/model
+
+# A ramp of 2200 words on each corner's fitted model. Its INL table goes to doc/linearity.md.
+linearity:
+	@test -f build/model/spec/model/tt/params.txt || $(MAKE) model
+	python3 model/linearity.py build/model/spec/model --out build/linearity \
+	  --run "Made by \`make linearity\` on $$(date -u +%F) at $$(git describe --always --dirty)."
+	cp build/linearity/linearity.md doc/linearity.md
+
+# PLOTS
+# The datasheet's figures in doc/img, from the benches' own output: the model bench's tables,
+# the linearity ramp, the regulator and converter benches at tt, and the drawn core.
+plots: all layout
+	@test -f build/linearity/inl_tt.csv || $(MAKE) linearity
+	signoff sim signoff/viswell.toml regulator converter --corner tt --samples 0 -j 2 \
+	  --out build/plots
+	python3 doc/plots.py --model build/model --inl build/linearity --regulator build/plots \
+	  --startup build/plots --gds build/layout/core.gds --out doc/img
 
 clean:
 	rm -rf build

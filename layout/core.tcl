@@ -215,6 +215,9 @@ for {set j 0} {$j < 5} {incr j} {
     via2_wide $xi $track_pb
     vertical metal2 $xi $track_pb $yi
     via 1 $xi $yi
+
+    # The phase's name in the top cell too, where a flat extraction keeps it for the benches
+    port_label p[lindex $phase_of $j] metal3 [expr {($xt + $xm) / 2.0}] $track_pa
 }
 
 # OUTPUT PAIRS

@@ -11,7 +11,9 @@ module viswell_cosim (
       .sample  (in[7:3]),
       .phase   (out[23:12]),
       .count   (out[11:0]),
-      .valid   (out[24])
+      .valid   (out[24]),
+      .word    (),
+      .word_valid()
   );
 
 endmodule

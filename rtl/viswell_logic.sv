@@ -1,4 +1,4 @@
-// Counting, phase decode and first difference for the viswell ring converter.
+// Counting, phase decode, first difference and decimation for the viswell ring converter.
 module viswell_logic (
     input  logic        clk,         // sample clock, 10 MHz
     input  logic        rst_n,
@@ -6,7 +6,9 @@ module viswell_logic (
     input  logic [4:0]  sample,      // sampler outputs s4..s0
     output logic [11:0] phase,
     output logic [11:0] count,       // phase transitions per sample
-    output logic        valid
+    output logic        valid,
+    output logic [17:0] word,        // transitions per 100 us, 20 cycles after its last count
+    output logic        word_valid
 );
 
   localparam int unsigned PHASE_MODULUS = 2560;
@@ -98,5 +100,15 @@ module viswell_logic (
   end
 
   assign valid = fill[3];
+
+  // DECIMATION
+  sinc2_decimator decimator (
+      .clk       (clk),
+      .rst_n     (sample_rst_n),
+      .count     (count),
+      .valid     (valid),
+      .word      (word),
+      .word_valid(word_valid)
+  );
 
 endmodule

@@ -11,7 +11,7 @@ cd "$out"
 # not recognise .sv, so the wrapper is passed in through a .v link.
 ln -s ../../rtl/viswell_cosim.sv viswell_cosim.v
 ngspice vlnggen -- --top-module viswell_cosim \
-  ../../rtl/reset_sync.sv ../../rtl/gray_counter.sv ../../rtl/phase_decode.sv \
+  ../../rtl/reset_sync.sv ../../rtl/gray_counter.sv ../../rtl/phase_decode.sv ../../rtl/sinc2_decimator.sv \
   ../../rtl/viswell_logic.sv viswell_cosim.v > vlnggen.log 2>&1
 
 # vlnggen exits 0 on failure, so the library itself is the check.

@@ -8,12 +8,19 @@ module tb_viswell_logic;
   localparam real LEVEL_SHIFT_DELAY = 0.15;  // ring_clk lags the sampler view of p0
   localparam real SAMPLER_DELAY = 2.0;
   localparam real APERTURE = 0.01;           // sampler decides at random this close to an edge
-  localparam int  SAMPLES = 60;
+  localparam int  RATIO = 1000;
+  localparam int  WORD_LATENCY = 20;         // clk cycles from the last count of a window
+  localparam longint WORD_MAX = 262143;
 
   real ring_frequency;  // MHz
+  real start_frequency;
   real ring_start;
+  real step_time;       // ns, negative for no frequency step
+  real step_frequency;  // MHz
   int  seed;
   int  random_state;
+  int  words;
+  int  samples;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -23,10 +30,12 @@ module tb_viswell_logic;
   logic [11:0] phase;
   logic [11:0] count;
   logic        valid;
+  logic [17:0] word;
+  logic        word_valid;
 
   real         last_toggle[5];
   int          transitions = 0;
-  int          truth[0:SAMPLES+8];
+  int          truth[];
   int          edge_number = 0;
   int          errors = 0;
   int          exact = 0;
@@ -35,23 +44,46 @@ module tb_viswell_logic;
   int          first_checked = -1;
   int          last_checked = -1;
 
+  int          counts[$];         // every valid count, in order
+  int          ideal_counts[$];   // the same samples from the ring's own transitions
+  int          count_edges[$];
+  int          words_checked = 0;
+  logic [17:0] last_word = '0;
+  real         worst_truth_error = 0.0;
+
   viswell_logic dut (
-      .clk     (clk),
-      .rst_n   (rst_n),
-      .ring_clk(ring_clk),
-      .sample  (sample),
-      .phase   (phase),
-      .count   (count),
-      .valid   (valid)
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .ring_clk  (ring_clk),
+      .sample    (sample),
+      .phase     (phase),
+      .count     (count),
+      .valid     (valid),
+      .word      (word),
+      .word_valid(word_valid)
   );
 
   // STIMULUS
   initial begin
     if (!$value$plusargs("freq=%f", ring_frequency)) ring_frequency = 123.4;
+    start_frequency = ring_frequency;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     random_state = seed;
     if (!$value$plusargs("start=%f", ring_start)) ring_start = 1.0 + ((seed * 7919) % 10000) / 1000.0;
+    if (!$value$plusargs("step=%f", step_time)) step_time = -1.0;
+    if (!$value$plusargs("to=%f", step_frequency)) step_frequency = ring_frequency;
+    if (!$value$plusargs("words=%d", words)) words = 0;
+    samples = (words > 0) ? (words + 1) * RATIO + WORD_LATENCY + 4 : 60;
+    truth = new[samples + 9];
     for (int i = 0; i < 5; i++) last_toggle[i] = -1.0e9;
+  end
+
+  initial begin
+    #0;
+    if (step_time >= 0.0) begin
+      #(step_time);
+      ring_frequency = step_frequency;
+    end
   end
 
   initial begin
@@ -100,11 +132,14 @@ module tb_viswell_logic;
   always @(posedge clk) begin
     #1;
     edge_number++;
-    if ((^{phase, count, valid}) === 1'bx) begin
+    if ((^{phase, count, valid, word, word_valid}) === 1'bx) begin
       $display("ERROR edge %0d: unknown output", edge_number);
       errors++;
     end
-    if (rst_n && edge_number >= 3) check_edge();
+    if (rst_n && edge_number >= 3) begin
+      check_edge();
+      check_word();
+    end
   end
 
   task automatic check_edge();
@@ -132,18 +167,88 @@ module tb_viswell_logic;
     last_checked = edge_number;
     count_sum += count;
     checked++;
+    counts.push_back(int'(count));
+    ideal_counts.push_back(ideal);
+    count_edges.push_back(edge_number);
+  endtask
+
+  // WORDS
+  // Word m ends its window at valid count (m + 2) R - 1 and is the sinc2
+  // sum of the counts over 1000, rounded and saturated.
+  function automatic longint sinc2_sum(input bit ideal, input int last);
+    longint sum;
+    int weight;
+    sum = 0;
+    for (int k = 0; k <= 2 * RATIO - 2 && k <= last; k++) begin
+      weight = (k < RATIO) ? k + 1 : 2 * RATIO - 1 - k;
+      sum += longint'(weight) * (ideal ? ideal_counts[last - k] : counts[last - k]);
+    end
+    return sum;
+  endfunction
+
+  task automatic check_word();
+    int     last;
+    int     due_edge;
+    longint expected;
+    real    from_truth;
+    real    deviation;
+
+    last = (words_checked + 2) * RATIO - 1;
+    due_edge = (last < count_edges.size()) ? count_edges[last] + WORD_LATENCY : -1;
+
+    if (word_valid && edge_number != due_edge) begin
+      $display("ERROR edge %0d: word_valid with word %0d due at edge %0d", edge_number, words_checked, due_edge);
+      errors++;
+    end
+    if (!word_valid && edge_number == due_edge) begin
+      $display("ERROR edge %0d: word %0d missing", edge_number, words_checked);
+      errors++;
+    end
+    if (!word_valid && word !== last_word) begin
+      $display("ERROR edge %0d: word changed to %0d without word_valid", edge_number, word);
+      errors++;
+    end
+    last_word = word;
+    if (!word_valid || edge_number != due_edge) return;
+
+    expected = (sinc2_sum(1'b0, last) + 500) / 1000;
+    if (expected > WORD_MAX) expected = WORD_MAX;
+    if (longint'(word) != expected) begin
+      $display("ERROR edge %0d: word %0d is %0d, expected %0d", edge_number, words_checked, word, expected);
+      errors++;
+    end
+
+    // A decoded phase may sit one transition off the ring, which moves the
+    // sum by at most R, so the word is held to 1.5 of the ring's own figure.
+    from_truth = sinc2_sum(1'b1, last) / 1000.0;
+    if (from_truth > WORD_MAX) from_truth = WORD_MAX;
+    deviation = (word > from_truth) ? word - from_truth : from_truth - word;
+    if (deviation > worst_truth_error) worst_truth_error = deviation;
+    if (deviation > 1.5) begin
+      $display("ERROR edge %0d: word %0d is %0d, ring truth %.3f", edge_number, words_checked, word, from_truth);
+      errors++;
+    end
+    words_checked++;
   endtask
 
   initial begin
     int span;
-    wait (edge_number == SAMPLES + 8);
+    wait (samples > 0 && edge_number == samples + 8);
     span = truth[last_checked - 3] - truth[first_checked - 4];
     if (count_sum - span > 1 || count_sum - span < -1) begin
       $display("ERROR sum of counts %0d, expected %0d", count_sum, span);
       errors++;
     end
-    $display("freq %.2f MHz seed %0d: %0d counts checked, %0d exact, sum %0d of %0d, %0d errors",
-             ring_frequency, seed, checked, exact, count_sum, span, errors);
+    if (words_checked != words) begin
+      $display("ERROR %0d words checked, %0d expected", words_checked, words);
+      errors++;
+    end
+    if (step_time >= 0.0)
+      $display("freq %.2f MHz to %.2f MHz at %.1f ns seed %0d: %0d counts checked, %0d exact, sum %0d of %0d, %0d words within %.3f of the ring, %0d errors",
+               start_frequency, step_frequency, step_time, seed, checked, exact, count_sum, span, words_checked, worst_truth_error, errors);
+    else
+      $display("freq %.2f MHz seed %0d: %0d counts checked, %0d exact, sum %0d of %0d, %0d words within %.3f of the ring, %0d errors",
+               start_frequency, seed, checked, exact, count_sum, span, words_checked, worst_truth_error, errors);
     if (errors == 0) $display("PASS");
     else $display("FAIL");
     $finish;

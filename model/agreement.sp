@@ -1,0 +1,37 @@
+* model: phase transitions of the extracted core per sample at one input, the samplers clocked
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $STDCELLS
+
+.param vin_dc=$INPUT
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+vring vring 0 {vref}
+
+* INPUT
+vin vin_src 0 {vin_dc}
+rin vin_src well 50k
+xwell well 0 ddnwpsub w=12u l=3u
+
+* SAMPLE CLOCK
+* The samplers are clocked as in the converter, so the count carries their kickback on the ring.
+vclk clk_src 0 pulse({vdd} 0 5n 100p 100p 49.9n 100n)
+rclk clk_src clk_in 1k
+xclk clk clk_in vddd 0 sg13g2_inv_1
+
+xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
+
+.ic v(xcore.p0)=0 v(xcore.p1)={vref} v(xcore.p2)=0
+.option method=trap reltol=5e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xcore.p0) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(vring) v(well) v(clk)
+tran 200p $STOP 0 100p
+wrdata $SIGNOFF_DIR/$NAME.txt v(xcore.p0) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(vring) v(well) v(clk)
+.endc
+.end

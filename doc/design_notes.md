@@ -1,7 +1,8 @@
 # Design notes
 
 Each failure met while building the converter, with its cause and its fix. Simulated figures are
-from the schematic unless a note says extracted; none is from the model. Where a note of the first
+from the schematic unless a note says extracted; only the notes under Model give figures of the
+model. Where a note of the first
 cut does not name its run, the figure was printed by `signoff sim signoff/viswell.toml BENCH
 --corner CORNER` of the bench the note names, in an earlier session whose logs are not kept.
 
@@ -132,6 +133,37 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
   samples at tt (CI run, schematic) and at ss (`signoff sim` while the deck carried rshunt 1e11).
   At ff the run stops in CI; a run cut at 7.9 us showed no ring-cycle error in 40 samples, but a
   sampler fault of its own (Level shifter and sampler).
+
+## Model
+
+The runs below are `signoff sim signoff/viswell.toml model` on the working tree before the commit
+that adds the model, with the extracted core. Their logs are not kept.
+
+- **Table frequencies a few tenths of a percent off.** The first table took each window's
+  frequency from its first and last transition. A ring's rising and falling transitions are not
+  evenly spaced (740 and 1150 ps apart at 0.55 V and tt), so a window holding an odd number of
+  them read up to 0.5% off. The steps between table points ranged from 3.4 to 6.0 MHz, and the
+  cubic through them bent the slope of the word between 47 and 77 codes/mV at tt. The frequency is
+  now taken over whole ring periods, from one transition to the same transition ten later, and
+  the steps run smoothly from 5.4 to 4.0 MHz.
+- **Sampler kickback in the short table windows.** With the samplers clocked, each 45 ns window
+  held one clock edge or none, and the kick moved its frequency. The table is now taken with the
+  clock held, and a last window with the clock running gives the ring time that each sample clock
+  costs (38, 72 and 21 ps at tt, ss and ff). The model subtracts it from each sample.
+- **Counter clock edges lost in Verilator.** The model first scheduled each sample's ring-clock
+  edges with intra-assignment delays. Verilator 5.046 kept only the last pending one, so the
+  counter saw almost no edges and the logic bench read counts of 6 where the model had 106. The
+  edges now wait in a queue that one process plays out. Icarus gives the same output as Verilator
+  on the model testbench.
+- **Noise law misfit at ss.** The regulator's noise on vring peaks near 180 kHz and falls off
+  above 500 kHz at ss, and a white-plus-flicker fit up to 1 MHz missed it by a factor of four,
+  which the bench refused. The sinc2 filter takes about 60 dB off noise at 100 kHz, so the fit now
+  stops there.
+- **Inner nets lost under a layout fault.** Under a planted layout fault signoff keeps only the
+  net names labelled in the top cell of the extraction, and the model bench could not find the
+  ring's phases. The core now labels p0 to p4 on its phase wires. The first model fault, the vring
+  rail drawn over the well tap, was refused by the extraction as a short between two ports; the
+  fault now leaves out the via from the ring's well strap to the core's well port.
 
 ## Benches
 
