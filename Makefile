@@ -120,6 +120,12 @@ linearity:
 	  --run "Made by \`make linearity\` on $$(date -u +%F) at $$(git describe --always --dirty)."
 	cp build/linearity/linearity.md doc/linearity.md
 
+# LOGIC FLOW
+# The logic through the kit's stock OpenROAD flow, then its slack at the slow and fast corners,
+# its route violations and its power.
+decim-flow:
+	flow/run.sh && flow/report.py
+
 # PLOTS
 # The datasheet's figures in doc/img, from the benches' own output: the model bench's tables,
 # the linearity ramp, the regulator and converter benches at tt, and the drawn core.

@@ -231,12 +231,15 @@ def grid_words(record, first_segment):
     return np.array(words, dtype=float)
 
 
-def figures(record, layout):
-    """The bench's figures from one model run laid out as in model_plan."""
+def figures(quiet, noisy, layout):
+    """The bench's figures from the model runs without and with noise, laid out as in model_plan.
+
+    Gain and INL are static figures and come from the quiet run, the code noise from the other.
+    """
     values = {}
 
     # Gain over the grid
-    words = grid_words(record, layout["grid"])
+    words = grid_words(quiet, layout["grid"])
     slopes = np.abs(np.diff(words)) / (np.diff(GAIN_INPUTS) * 1000)
     values["gain_min_codes_per_mv"] = slopes.min()
 
@@ -244,7 +247,7 @@ def figures(record, layout):
     lsb12 = abs(words[0] - words[-1]) / 4096
     spread = []
     for index, vin in enumerate(NOISE_INPUTS):
-        inside = np.array([word for word, _ in record.words_inside(layout["noise"] + index)], dtype=float)
+        inside = np.array([word for word, _ in noisy.words_inside(layout["noise"] + index)], dtype=float)
         if inside.size < NOISE_WORDS // 2:
             raise MeasureError(f"only {inside.size} whole words at {vin} V for the code noise")
         spread.append(inside.std(ddof=1))
@@ -252,7 +255,7 @@ def figures(record, layout):
 
     # INL after two-point trim
     low, high = (words[list(np.round(GAIN_INPUTS, 4)).index(vin)] for vin in TRIM_INPUTS)
-    ramp = record.words_inside(layout["ramp"])
+    ramp = quiet.words_inside(layout["ramp"])
     if len(ramp) < RAMP_WORDS // 2:
         raise MeasureError(f"only {len(ramp)} whole words on the ramp")
     word = np.array([item[0] for item in ramp], dtype=float)
@@ -289,6 +292,8 @@ def fit_corner(folder, vref, vdd):
                                 rail_noise)
     corner = environment("SIGNOFF_CORNER")
     parameters.write(folder / "params.txt", f"the extracted core's tables at {corner}")
+    parameters.quiet().write(folder / "params_quiet.txt",
+                             f"the extracted core's tables at {corner}, without noise")
     return parameters, fits is not None
 
 
@@ -301,8 +306,9 @@ def main():
     parameters, noise_estimated = fit_corner(folder, vref, vdd)
     binary = build_model(folder)
     plan, layout = model_plan(RAMP_WORDS)
+    quiet = run_model(binary, folder / "params_quiet.txt", plan, folder, "model_quiet", seed)
     record = run_model(binary, folder / "params.txt", plan, folder, "model", seed)
-    values, _ = figures(record, layout)
+    values, _ = figures(quiet, record, layout)
 
     # Agreement with the core
     worst = 0.0

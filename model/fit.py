@@ -25,6 +25,10 @@ class Parameters:
             raise MeasureError("the table holds a frequency that is not positive and finite")
         self.spline = CubicSpline(self.inputs, self.frequencies, bc_type="not-a-knot")
 
+    def quiet(self):
+        return Parameters(self.inputs, self.frequencies, self.rail_sensitivity, self.kick_delay,
+                          (0.0, 0.0), (0.0, 0.0))
+
     def frequency(self, vin):
         return self.spline(vin)
 

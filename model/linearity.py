@@ -14,11 +14,12 @@ from count import MeasureError  # noqa: E402
 RAMP_WORDS = 2200
 
 
-def corner_inl(parameters, folder, seed):
+def corner_inl(run, folder, seed):
     binary = bench.build_model(folder)
     plan, layout = bench.model_plan(RAMP_WORDS)
-    record = bench.run_model(binary, parameters, plan, folder, "linearity", seed)
-    values, (centre, error) = bench.figures(record, layout)
+    records = [bench.run_model(binary, (run / name).resolve(), plan, folder, name[:-4], seed)
+               for name in ("params_quiet.txt", "params.txt")]
+    values, (centre, error) = bench.figures(*records, layout)
     return values, centre, error
 
 
@@ -33,12 +34,12 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
     rows, curves = [], {}
     for corner in args.corners.split(","):
-        parameters = args.runs / corner / "params.txt"
-        if not parameters.is_file():
-            raise MeasureError(f"no fitted model {parameters}; run make model first")
+        for name in ("params.txt", "params_quiet.txt"):
+            if not (args.runs / corner / name).is_file():
+                raise MeasureError(f"no fitted model {args.runs / corner / name}; run make model first")
         folder = args.out / corner
         folder.mkdir(exist_ok=True)
-        values, centre, error = corner_inl(parameters.resolve(), folder, seed=1)
+        values, centre, error = corner_inl(args.runs / corner, folder, seed=1)
         curves[corner] = (centre, error)
         rows.append((corner, len(centre), values["inl_pct_fs"], values["gain_min_codes_per_mv"],
                      values["code_noise_lsb12"]))
@@ -54,6 +55,8 @@ def main(argv=None):
         "",
         f"Slow ramp from 0.55 to 1.1 V on the real-number model, {RAMP_WORDS} words at each corner, "
         "with the word trimmed to the input at 0.6 and 1.05 V from held inputs. "
+        "INL and gain come from the model without its noise, and the code noise from the model "
+        "with it. "
         "INL is the largest difference between the trimmed word and the input at the centre of "
         "each word's sinc2 window, in percent of the 0.55 V range. "
         "Each corner's model is fitted from its extracted-core tables, and the figures come from "
