@@ -132,9 +132,9 @@ decim-flow:
 plots: all layout
 	@test -f build/linearity/inl_tt.csv || $(MAKE) linearity
 	signoff sim signoff/viswell.toml regulator converter --corner tt --samples 0 -j 2 \
-	  --out build/plots
-	python3 doc/plots.py --model build/model --inl build/linearity --regulator build/plots \
-	  --startup build/plots --gds build/layout/core.gds --out doc/img
+	  --out build/plot_runs
+	python3 doc/plots.py --model build/model --inl build/linearity --regulator build/plot_runs \
+	  --startup build/plot_runs --gds build/layout/core.gds --out doc/img
 
 clean:
 	rm -rf build

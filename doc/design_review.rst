@@ -56,8 +56,12 @@ found D3 and the drawn core D4. Each row names the run that now covers the case.
      - The square-root law leaves about 7.5% of full scale after two-point trim against the 4%
        of the INL stretch row.
      - serious for a stretch row
-     - The row stays unmet until the digital correction lands.
-     - Later run: ``model`` bench and ``make linearity``.
+     - The row was expected to stay unmet until the digital correction lands. The drawn ring's
+       curve is straighter than the plan's: after trim at 0.6 and 1.05 V the model fitted from
+       the extracted core leaves 3.00, 2.75 and 3.20% of full scale at tt, ss and ff.
+     - ``model`` bench, stretch row inl on a 200-word ramp at every corner, and ``make
+       linearity``, 2200 words at every corner (doc/linearity.md), both at commit 32c81a7, both
+       from the model.
    * - R6
      - 0.85 pF on vring gives 10 mV of ripple, not 5 mV.
      - minor
@@ -103,8 +107,12 @@ found D3 and the drawn core D4. Each row names the run that now covers the case.
        gives 4.6 codes at the word, but drawn as independent jitter per sample it gives 0.12.
      - serious for a stretch row
      - The model gets a correlated frequency-noise term from .noise of the ring and of vring
-       times the ring's rail sensitivity, stated as an estimate.
-     - Later run: ``model`` bench, row code_noise (pending).
+       times the ring's rail sensitivity, stated as an estimate: white noise averaged over each
+       sample plus flicker noise drawn as one first-order process a decade from 10 Hz to 1 MHz.
+       The estimate gives 5.40, 4.73 and 7.46 LSB12 at tt, ss and ff against the stretch row's
+       0.5, mostly from the ring's own flicker noise (pending list, stretch_code_noise).
+     - ``model`` bench, stretch row code_noise at every corner (``make model`` at commit
+       32c81a7, model).
    * - D1
      - ngspice stopped with "timestep too small" in 6 of the 33 simulations of a whole run (the
        ss and ff converter runs and 4 of the 20 mismatch runs of the ring bench), at the same

@@ -16,11 +16,13 @@ set_timing_derate -late 1.05
 if {$::env(REPORT_CORNER) eq "typ"} {
   # POWER
   # The ring clock is set to 111 MHz, a little above its typical rate at the
-  # bottom of the input range, and the inputs toggle at half the sample rate.
+  # bottom of the input range, and the phase samples toggle at half the sample rate. Reset is
+  # held released.
   # The activity of the other nets is propagated from these.
   create_clock -name ring_clk -period 9.0 [get_ports ring_clk]
   set_propagated_clock [get_clocks ring_clk]
   set_power_activity -input -density 0.005
+  set_power_activity -input_ports [get_ports rst_n] -density 0
   report_power
   set total [lindex [sta::design_power [sta::cmd_scene]] 3]
   puts "figure power_uw [format %.3f [expr {$total * 1e6}]]"

@@ -205,6 +205,7 @@ class Record:
 
 
 def run_model(binary, parameters, plan, folder, name, seed):
+    print(f"reads {parameters}")
     plan_file = folder / f"{name}_plan.txt"
     plan_file.write_text("".join(line + "\n" for line in plan))
     result = subprocess.run([str(binary), f"+model={parameters}", f"+plan={plan_file}", f"+seed={seed}"],

@@ -12,6 +12,7 @@ FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 def figures(log):
     if not log.is_file():
         raise SystemExit(f"compare: no run log {log}")
+    print(f"reads {log}")
     values = {}
     for line in log.read_text(errors="replace").splitlines():
         match = FIGURE.match(line.strip())
@@ -27,10 +28,10 @@ def main(argv):
     if len(argv) != 1:
         raise SystemExit("usage: compare.py RUN_FOLDER (the model bench's folder of corners)")
     runs = Path(argv[0])
+    logs = {corner: figures(runs / corner / "command.log") for corner in CORNERS}
     print("| corner | input | core count | model count | difference |")
     print("|---|---|---|---|---|")
-    for corner in CORNERS:
-        values = figures(runs / corner / "command.log")
+    for corner, values in logs.items():
         for point in POINTS:
             try:
                 core, model = values[f"core_count_{point}"], values[f"model_count_{point}"]

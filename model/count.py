@@ -45,5 +45,6 @@ def counts_per_sample(edges, sample_edges):
 
 
 def read_phases(path):
+    print(f"reads {path}")
     data = read_wrdata(path)
     return data, data[next(iter(data))], [column(data, name) for name in PHASES]

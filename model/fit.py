@@ -58,6 +58,7 @@ class Parameters:
 def read_spectrum(path):
     """Frequency and noise density (per root hertz) from an ngspice wrdata file."""
     path = Path(path)
+    print(f"reads {path}")
     if not path.is_file():
         raise MeasureError(f"no noise spectrum {path}")
     try:

@@ -45,17 +45,7 @@ module logic_tb;
       .word_valid (model_word_valid)
   );
 
-  viswell_logic dut (
-      .clk       (clk),
-      .rst_n     (rst_n),
-      .ring_clk  (ring_clk),
-      .sample    (sample),
-      .phase     (phase),
-      .count     (count),
-      .valid     (valid),
-      .word      (word),
-      .word_valid(word_valid)
-  );
+  viswell_logic dut (.*);
 
   // REFERENCE
   // The model's own decimator arithmetic, fed with the model's counts delayed to line up with the

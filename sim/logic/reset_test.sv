@@ -28,17 +28,7 @@ module reset_test;
   int words = 0;
   int edge_number = 0;
 
-  viswell_logic dut (
-      .clk       (clk),
-      .rst_n     (rst_n),
-      .ring_clk  (ring_clk),
-      .sample    (sample),
-      .phase     (phase),
-      .count     (count),
-      .valid     (valid),
-      .word      (word),
-      .word_valid(word_valid)
-  );
+  viswell_logic dut (.*);
 
   // CLOCK AND RESET
   always #(CLOCK_PERIOD / 2) clk = ~clk;

@@ -51,17 +51,7 @@ module tb_viswell_logic;
   logic [17:0] last_word = '0;
   real         worst_truth_error = 0.0;
 
-  viswell_logic dut (
-      .clk       (clk),
-      .rst_n     (rst_n),
-      .ring_clk  (ring_clk),
-      .sample    (sample),
-      .phase     (phase),
-      .count     (count),
-      .valid     (valid),
-      .word      (word),
-      .word_valid(word_valid)
-  );
+  viswell_logic dut (.*);
 
   // STIMULUS
   initial begin

@@ -5,11 +5,12 @@ input (0.55 to 1.1 V) drives the shared n-well of the five PMOS pull-ups of an i
 the ring is tuned by body bias and the source sees only junction leakage. The ring runs from a
 regulated 0.75 V rail. Its five phases are level-shifted to 1.2 V and sampled at 10 MHz, and the
 logic turns the sampled phase and a Gray cycle count into the number of ring transitions per
-sample. A sinc2 decimator to a 10 kS/s word follows in a later step.
+sample, and a sinc2 decimator by 1000 makes a 10 kS/s word of ring transitions per 100 us. The
+datasheet is doc/datasheet.md.
 
 ```
  vdd ──┬──────────────┬───────────────────────────────────────────────┐
-     bias ──vbn──> ldo ──vring──> ring ──p0..p4──> level_shifter x5 ──> sampler x5 ──s0..s4──> logic ──> count
+     bias ──vbn──> ldo ──vring──> ring ──p0..p4──> level_shifter x5 ──> sampler x5 ──s0..s4──> logic ──> word
                    ▲ vref           ▲ well                │ p0                                  ▲
                    0.75 V       vin (50 kOhm)             └──> kit delay ──ring_clk──> counter ──┘
                                                                       clk 10 MHz ──> kit inverter ──> samplers, logic
@@ -24,7 +25,8 @@ sample. A sinc2 decimator to a 10 kS/s word follows in a later step.
 | phase sampler | `cells/sampler.sch` | vdd vss clk inp inn q qb |
 | core | `netlist/core.spice`, `layout/core.tcl` | vdd vddd vring vss well clk ring_clk s0 s1 s2 s3 s4 |
 | converter, analog part | `netlist/viswell.spice` | vdd vddd vss vin vref clk ring_clk s0 s1 s2 s3 s4 |
-| logic | `rtl/viswell_logic.sv` | clk rst_n ring_clk sample[4:0] -> phase count valid |
+| logic | `rtl/viswell_logic.sv`, `rtl/sinc2_decimator.sv` | clk rst_n ring_clk sample[4:0] -> phase count valid word word_valid |
+| real-number model | `model/viswell_model.sv` | clk vin -> ring_clk sample count word word_valid |
 
 The ring, the level shifter, the sampler and the core's top level are drawn by the Magic Tcl
 scripts in `layout/`, each checked alone by its configuration in `signoff/` (DRC, LVS,
@@ -91,11 +93,49 @@ shifters' output inverters, which were not measured apart (design notes, Level s
 sampler). The drawn cells' own rows, extracted, from `signoff run` of their configurations in
 the CI run of 2478bcc: the shifter's slower edge 481, 822 and 335 ps (at most 1 ns) and the
 core's ring at mid-scale 88.1, 64.8 and 119.3 MHz (60 to 150 MHz) at tt, ss and ff.
-The rows gain, agreement, logic_bench, logic_reset and the three flow rows, and the stretch rows
-inl and code_noise, are not built yet and stand in `signoff/pending`. The mismatch run of
+The mismatch run of
 `make mc` is in doc/mismatch.md (at 4feee66) and the crossings in doc/crossings.md (at 35c7bc2,
 the start-up runs at 62d503d), both extracted and both made while the ring and regulator
 benches still ran gear at reltol 1e-3.
+
+### Model, logic and flow
+
+The model rows come from `make model` at commit 32c81a7, the model bench at tt, ss and ff, each
+corner's model fitted from its own extracted-core tables (`model/bench.py`). The bench takes the
+ring's frequency at seven inputs, its rail sensitivity and the ring time that each sample clock
+costs from the extracted core, and the frequency noise of ring and rail from .noise as an
+estimate. It fits a cubic through the table and runs the SystemVerilog model in Verilator.
+Agreement compares the model's mean count per sample with the core's own, counted over four
+whole sample windows in runs apart from the table, and 0.8 V is not a table point. Gain and INL
+come from the model without its noise, and the code noise from the model with it. The logic and
+flow rows come from `signoff sim signoff/viswell.toml logic flow` at the same commit.
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| gain | at least 10 codes/mV | 49.3 | 42.5 | 57.1 | model |
+| agreement | at most 1% | 0.15% | 0.30% | 0.12% | model |
+| inl (stretch) | at most 4% FS | 3.00% | 2.75% | 3.20% | model |
+| code_noise (stretch) | at most 0.5 LSB12 | 5.40 | 4.73 | 7.46 | model |
+| logic_bench | 0 failures | 0 | | | logic |
+| logic_reset | 0 unknown outputs | 0 | | | logic |
+| flow_violations | 0 | 0 | | | flow |
+| flow_setup_slack | at least 0 ns | 1.234 ns | | | flow |
+| flow_hold_slack | at least 0 ns | 0.101 ns | | | flow |
+
+`make linearity` runs a ramp of 2200 words on each corner's model and reads the same INL as the
+bench's ramp of 200 words (doc/linearity.md). The code noise misses its stretch figure by ten
+times and stands in `signoff/pending`: the ring's own flicker noise, referred to the input
+through its operating point, dominates the estimate. The flow reports 34,648 um2 of cells and
+744 uW at the typical corner, a vectorless estimate with reset held released (`flow/report.py`
+on the flow run of 32c81a7, doc/datasheet.md, Logic).
+
+The logic bench drives the RTL from the model's phase stream (tt fit, `tests/cases/logic`) for
+13 words, with a step across the range and a slow ramp, and compares every count and word with
+the model's own arithmetic. The reset test in Icarus counts every X or Z on an output from reset
+until after the second word. The planted faults of this part are caught: H + 1 taken on the
+wrong level of s0 gives 9250 failures in the logic bench, and the missing via of the ring's well
+gives a gain of 0.08 codes/mV at tt (`signoff sim` of the model bench on a patched copy of
+32c81a7).
 
 ## Commands
 
@@ -106,6 +146,10 @@ make layout extract            # GDS under build/layout, each drawn cell signed 
                                # ring and leakage benches on the extracted core
 make mc                        # 100 mismatch samples of the ring and sampler benches at tt
 make crossings                 # the crossing corners of sim/crossings.toml
+make model                     # the model bench at tt, ss and ff, and the model against the core
+make linearity                 # a 2200-word ramp on each corner's model, INL to doc/linearity.md
+make decim-flow                # the logic through the kit's stock OpenROAD flow, with its report
+make plots                     # the datasheet's plots in doc/img
 ```
 
 `make sim` stops with a message for any other corner or for VIN outside 0 to 1.32 V. `make check`
@@ -123,8 +167,10 @@ uses, runs `make check` and prints `signoff/pending`. `make mc` writes its table
 - ngspice 45 with the IHP SG13G2 models (`$PDK_ROOT/ihp-sg13g2`), xschem for the netlists.
 - Magic with the kit's technology for the layouts. `signoff` brings KLayout's DRC and Netgen's
   LVS.
-- Verilator (through ngspice's `vlnggen` and d_cosim), Icarus Verilog and Yosys for the logic.
-- Python 3 with numpy, pytest and the klayout module.
+- Verilator (through ngspice's `vlnggen` and d_cosim, and for the model and the logic bench),
+  Icarus Verilog and Yosys for the logic.
+- OpenROAD-flow-scripts (`$FLOW_HOME`) with the ihp-sg13g2 platform, and OpenSTA for the slack.
+- Python 3 with numpy, scipy, matplotlib, pytest and the klayout module.
 
 ## CPU time
 
@@ -142,8 +188,14 @@ bench's budget in the architecture.
 | sampler, each of the 20 mismatch samples | 10 to 15 | | | 180 |
 | converter | 922 | 826 | 1148 | 900 |
 | transfer | 531 | | | 600 |
+| model | 206 | 199 | 257 | 300 |
+| logic | 12 | | | 300 |
+| flow | 176 | | | 300 |
 
-The converter at tt and ff and the regulator at ff are over their lines and stand in
+The model, logic and flow benches are not in that CI run. Their seconds come from `make model`
+at commit 32c81a7, three corners side by side, from the times at which signoff wrote each run's
+header and its log, and from the run times of the logic and flow scripts at the same commit
+(the flow's user and system time, two threads). The converter at tt and ff and the regulator at ff are over their lines and stand in
 `signoff/pending` (cpu_converter, cpu_regulator). The ring's ff run is one second under its line,
 less than a run's load moves these figures, so it stays listed too (cpu_ring). In the whole spec
 run of 35c7bc2 the converter took 887, 808 and 1082 seconds, and in the `signoff sim` run named

@@ -134,6 +134,21 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
   At ff the run stops in CI; a run cut at 7.9 us showed no ring-cycle error in 40 samples, but a
   sampler fault of its own (Level shifter and sampler).
 
+- **Wrapper broken by the decimator's outputs.** With word and word_valid added to the top, the
+  co-simulation build stopped, because Verilator 5.046 makes a missing pin fatal even without
+  -Wall. The wrapper now names both outputs and leaves them open.
+
+- **Logic cases cut short.** In the Icarus case runner, `grep | head -5` under pipefail ended the
+  script with status 141 at the first case with more than five errors, so the later cases never
+  ran and the run still failed for the wrong reason. The runner now prints the first errors with
+  `grep -m 5`.
+
+- **Flow near its CPU line.** The first complete flow of the logic took about 254 CPU-seconds
+  against the 5 minutes of the flow bench, most of it pin access and detailed routing. One site
+  of padding either side of every cell brought it to 176 (157 user and 19 system, two threads).
+  At a placement density of 0.6 one routing violation outlived ten detailed-route passes, so the
+  flow places at 0.5 in a core at 40% utilisation.
+
 ## Model
 
 The runs below are `signoff sim signoff/viswell.toml model` on the working tree before the commit

@@ -1,0 +1,163 @@
+# viswell datasheet
+
+viswell is a first-order VCO delta-sigma ADC for slow monitor voltages on IHP SG13G2, for the
+diagnostics block of an optical transceiver. It converts an input of 0.55 to 1.1 V into a word
+at 10 kS/s. The input drives the shared n-well of the PMOS pull-ups of a five-stage inverter
+ring, so the body effect tunes the ring and the source sees only junction leakage. There is no
+V-to-I stage. The ring runs from its own 0.75 V regulated rail, its five phases are level-shifted
+to 1.2 V and sampled at 10 MHz, and the logic counts the phase transitions in each sample and
+decimates them with a sinc2 filter by 1000. The word is the number of ring transitions in 100 us,
+so it falls as the input rises, and one code is one transition.
+
+## Block diagram
+
+```
+ vdd ──┬──────────────┬───────────────────────────────────────────────┐
+     bias ──vbn──> ldo ──vring──> ring ──p0..p4──> level_shifter x5 ──> sampler x5 ──s0..s4──> logic ──> word
+                   ▲ vref           ▲ well                │ p0                                  ▲
+                   0.75 V       vin (50 kOhm)             └──> kit delay ──ring_clk──> counter ──┘
+                                                                      clk 10 MHz ──> kit inverter ──> samplers, logic
+```
+
+The drawn core holds the ring, the five level shifters, the five samplers and the five kit delay
+cells (85.1 x 59.6 um). The current reference and the regulator are schematic. The logic is
+synthesised from `rtl/` by the kit's stock OpenROAD flow.
+
+![drawn core](img/core_layout.png)
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | 1.2 V analog supply: reference, regulator, level shifters, samplers |
+| vddd | supply | 1.2 V supply of the kit delay cells between the level shifters and the logic |
+| vss | supply | ground |
+| vin | analog in | input, 0.55 to 1.1 V, with a 1 pF cap_cmim to vss on chip |
+| vref | analog in | 0.75 V reference for the ring rail |
+| clk | in | 10 MHz sample clock, shared by samplers and logic |
+| rst_n | in | asynchronous reset of the logic, active low |
+| word[17:0] | out | transitions per 100 us, one word every 1000 clocks |
+| word_valid | out | high for one clk cycle with each new word |
+| count[11:0], valid | out | transitions in each sample, from the fourth clock after reset |
+
+## Operating conditions
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd, vddd | 1.08 | 1.2 | 1.32 | V |
+| temperature | -20 | 27 | 85 | C |
+| input vin | 0.55 | | 1.1 | V |
+| input source resistance | | 50 | | kOhm |
+| sample clock | | 10 | | MHz |
+| clock edges | | 100 | | ps |
+| reference vref | | 0.75 | | V |
+
+The input must be applied with the supply or after it. With the rail up and the input held at
+0 V behind 50 kOhm, the PMOS sources of the ring forward-bias into the well, and up to 1.35 uA
+leaves the input at ff and 85 C (0.27 uA at tt). The ring then runs at up to 200 MHz. Once the
+input steps into its range, the ring settles within 1% in 239 to 418 ns and no current remains
+(`startup` bench of `make crossings`, schematic plus extracted core, at commit 62d503d).
+
+## Electrical characteristics
+
+Minimum and maximum are taken over the three corners: tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow
+resistors and capacitors) and ff (1.32 V, 85 C, fast resistors and capacitors). Typical is tt.
+The source column says where each figure comes from: extracted means the drawn core from its
+capacitance extraction with the regulator and reference as schematic, schematic means the
+schematic alone, and model means the real-number model fitted from that corner's extracted-core
+tables. The runs are listed below the table.
+
+| parameter | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|
+| ring frequency at 0.55 V | 79.7 | 105.7 | 140.0 | MHz | extracted | A |
+| ring frequency at 1.1 V | 52.2 | 73.4 | 102.3 | MHz | extracted | A |
+| tuning ratio f(1.1 V) / f(0.55 V) | 0.655 | 0.695 | 0.731 | | extracted | A |
+| tuning ratio over 100 mismatch samples, tt | 0.691 | 0.695 | 0.698 | | extracted | E |
+| word at 0.55 V | 79,640 | 105,697 | 139,998 | codes | model | C |
+| word at 1.1 V | 52,177 | 73,429 | 102,309 | codes | model | C |
+| smallest gain over the range | 42.5 | 49.3 | 57.1 | codes/mV | model | C |
+| INL after two-point trim | 2.75 | 3.00 | 3.20 | % FS | model | C, D |
+| error after trim at 0.55 V | -1.93 | -1.67 | -1.49 | % FS | model | D |
+| error after trim at 1.1 V | -1.38 | -1.33 | -1.23 | % FS | model | D |
+| code noise at DC, estimate | 4.73 | 5.40 | 7.46 | LSB12 | model | C |
+| model against core, mean count at 0.55, 0.8, 1.1 V | | | 0.30 | % | model, extracted | C |
+| conversion error, mean count against the ring | | 0.004 | 0.006 | % | extracted | B |
+| input current, 85 C | 0.066 | 0.094 | 0.094 | nA | extracted | B |
+| supply current, mid-scale, logic excluded | 17.0 | 26.96 | 48.0 | uA | extracted | B |
+| ring rail ripple | 0.77 | 0.99 | 1.36 | mV | extracted | B |
+| regulator phase margin, ring running | 65.1 | 70.5 | 75.6 | deg | schematic | A |
+| rail within 2% after a 2 us supply ramp | 1.94 | 1.94 | 1.98 | us | extracted | B |
+| ring oscillating after the ramp | 1.65 | 1.81 | 1.92 | us | extracted | B |
+| reference within 5% after the ramp | 1.64 | 1.68 | 1.77 | us | extracted | B |
+| sampler offset, 100 mismatch samples, tt | -18.7 | 3.5 | 30.0 | mV | extracted | E |
+| phase delay spread, 100 mismatch samples, tt | 51 | 164 | 314 | ps | extracted | E |
+
+The supply current is at each corner's own supply and temperature. The input current is the
+largest over the range at 85 C at each corner (0.091 nA at ff). The mismatch rows give least,
+mean and greatest. The code noise is the rms of 40 words at 0.55, 0.825 and 1.1 V, the worst of
+the three, in LSBs of a 12-bit word over the range (7.9 codes at tt). It comes from the ring's
+frequency noise, which ngspice cannot simulate in a running ring. The model carries it as
+an estimate: the ring's own noise from .noise at its operating point, referred to the input, and
+the regulator's noise on vring times the ring's measured rail sensitivity (about 400 MHz/V). The
+ring's own flicker noise dominates, with about ten times the rail's power in the frequency. The
+code noise misses its stretch figure of 0.5 LSB12.
+
+## Trim
+
+The word is trimmed by two points, with the input held at 0.6 and 1.05 V. The input is then
+estimated as
+
+    vin = 0.6 V + (word - word(0.6 V)) * 0.45 V / (word(1.05 V) - word(0.6 V))
+
+Offset and gain are zero at the trim points by construction. What remains is the bow of the
+square-root body-effect law: the error is largest near 0.815 V, 3.00% of full scale at tt
+(16.5 mV), and turns negative outside the trim points, -1.67% at 0.55 V and -1.33% at 1.1 V.
+A polynomial correction of the square-root law is planned in the logic.
+
+![INL after trim](img/inl.png)
+
+![frequency against input](img/freq_vs_input.png)
+
+## Regulator and start-up
+
+The ring rail is regulated by a five-transistor OTA and a PMOS pass device with a Miller
+capacitor and nulling resistor. Its loop gain is measured with the ring running, by tones
+injected at the OTA's feedback gate. It crosses near 2 MHz with 70.5 degrees of margin at tt.
+
+![regulator loop gain](img/regulator_loop_gain.png)
+
+![start-up](img/startup.png)
+
+## Logic
+
+| figure | value | source |
+|---|---|---|
+| standard cells | 2,409 (284 flip-flops) | flow, run F |
+| cell area | 34,648 um2 | flow, run F |
+| die | 311 x 311 um at 46% utilisation | flow, run F |
+| route violations | 0 | flow, run F |
+| worst setup slack, slow and fast corners, 5% derate | 1.234 ns | flow, run F |
+| worst hold slack, slow and fast corners, 5% derate | 0.101 ns | flow, run F |
+| power, typical corner | 744 uW | flow, run F |
+
+The counter's clock is constrained at 250 MHz and the sample clock at 10 MHz. The power is a
+vectorless estimate of OpenSTA at the typical corner, with ring_clk at 111 MHz, the phase
+samples toggling at 5 MHz and reset held released, the other nets' activity propagated from
+them, and no simulation stands behind it. Sequential cells take 43% of it, the clock trees 30% and combinational logic 28%. It is
+over twenty times the analog power.
+
+## Runs
+
+| run | what | commit |
+|---|---|---|
+| A | `signoff sim signoff/viswell.toml ring regulator --corner tt,ss,ff --samples 20` | d1a6e67 |
+| B | whole spec run, `signoff run signoff/viswell.toml --only spec` on a clean clone | 35c7bc2 |
+| C | `make model`, the model bench at tt, ss and ff | 32c81a7 |
+| D | `make linearity`, 2200 words at each corner (doc/linearity.md) | 32c81a7 |
+| E | `make mc`, 100 samples at tt (doc/mismatch.md) | 4feee66 |
+| F | `signoff sim signoff/viswell.toml flow`, the flow bench | 32c81a7 |
+
+The plots are made by `make plots` (doc/plots.py) from the model bench's tables (run C), the
+linearity ramp (run D), and the regulator and converter benches at tt and the drawn core's GDS
+on the tree of the commit that adds this datasheet. The supply in the start-up plot is the
+converter deck's own ramp source, redrawn from the deck, since the deck does not save it.
