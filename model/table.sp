@@ -23,7 +23,9 @@ xclk clk clk_in vddd 0 sg13g2_inv_1
 xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
 
 .ic v(xcore.p0)=0 v(xcore.p1)={vref} v(xcore.p2)=0
-.option method=trap reltol=5e-4
+* A node with no DC path, such as a well cut off from its port, stops the operating point at
+* -20 C. 1 TOhm from every node to ground gives it one. It moved the gain by 0.3% at most.
+.option method=trap reltol=5e-4 rshunt=1e12
 
 .control
 set num_threads=1

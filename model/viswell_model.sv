@@ -36,7 +36,7 @@ module viswell_model #(
   real phase = 0.5;                        // ring transitions since p0 rose
   real frequency_hz;
   real frequency_noise;
-  real pole_state[2][FLICKER_POLES];      // flicker processes of input and rail
+  real pole_state[2][FLICKER_POLES];       // flicker processes of input and rail
   int  code = 0;
   int  code_last = 0;
   logic started = 1'b0;

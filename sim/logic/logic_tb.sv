@@ -73,7 +73,7 @@ module logic_tb;
       if (int'(count) != delayed_count[COUNT_LATENCY-1]) begin
         failures++;
         if (failures <= 10)
-          $display("ERROR edge %0d: count %0d, model %0d", edge_index, count, delayed_count[COUNT_LATENCY-1]);
+          $display("mismatch at edge %0d: count %0d, model %0d", edge_index, count, delayed_count[COUNT_LATENCY-1]);
       end
     end
     if (reference_word_valid) expected.push_back(reference_word);
@@ -81,10 +81,10 @@ module logic_tb;
       words_checked++;
       if (expected.size() == 0) begin
         failures++;
-        $display("ERROR edge %0d: word %0d ahead of the model's", edge_index, word);
+        $display("mismatch at edge %0d: word %0d ahead of the model's", edge_index, word);
       end else if (word != expected.pop_front()) begin
         failures++;
-        $display("ERROR edge %0d: word %0d, model's word differs", edge_index, word);
+        $display("mismatch at edge %0d: word %0d, the model's word differs", edge_index, word);
       end
     end
   end
@@ -108,11 +108,11 @@ module logic_tb;
 
     if (words_checked < WORDS - 2) begin
       failures++;
-      $display("ERROR only %0d words from the logic", words_checked);
+      $display("too few words from the logic: %0d", words_checked);
     end
     if (counts_checked < WORDS * DECIMATION) begin
       failures++;
-      $display("ERROR only %0d counts from the logic", counts_checked);
+      $display("too few counts from the logic: %0d", counts_checked);
     end
     $display("logic bench finished: %0d counts, %0d words checked", counts_checked, words_checked);
     $display("failures = %0d", failures);

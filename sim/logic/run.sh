@@ -19,7 +19,6 @@ if ! "$out/logic_obj/logic_tb" +model="$model" +seed=1 > "$out/logic_tb.log" 2>&
   cat "$out/logic_tb.log" >&2
   exit 1
 fi
-grep '^ERROR' "$out/logic_tb.log" | head -5 >&2 || true
 
 # A run that stops early has no finish line and must not read as zero failures.
 grep -q '^logic bench finished: ' "$out/logic_tb.log" || {

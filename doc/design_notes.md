@@ -179,6 +179,16 @@ that adds the model, with the extracted core. Their logs are not kept.
   ring's phases. The core now labels p0 to p4 on its phase wires. The first model fault, the vring
   rail drawn over the well tap, was refused by the extraction as a short between two ports; the
   fault now leaves out the via from the ring's well strap to the core's well port.
+- **Model fault unread at ss.** In the CI run of 45e35ab the planted fault with the missing via
+  left the ring's n-well with no DC path, and at -20 C the table deck's operating point failed
+  ("timestep too small" at clk_in). The gain row then had no figure at ss, so signoff did not
+  count the fault as caught, although the gain read 0.08 codes/mV at tt and ff. The model's
+  decks now carry rshunt=1e12. With it the fault reads 0.24, 0.16 and 0.16 codes/mV at tt, ss
+  and ff, and the good core's gain moved from 49.28, 42.48 and 57.12 to 49.36, 42.56 and 57.28
+  codes/mV (`signoff sim signoff/viswell.toml model` at the three corners on both trees).
+- **Logic fault read as no figure.** Under the planted logic fault the logic bench echoed its
+  first mismatches, which began with ERROR, and signoff voided the run instead of reading its
+  9250 failures. The testbench now calls them mismatches and keeps them in its own log.
 
 ## Benches
 
