@@ -46,21 +46,21 @@ found D3 and the drawn core D4. Each row names the run that now covers the case.
        0.25 us, the converter's sample clocks start at 3 us, and both run trapezoidal
        integration. The buffered level shifters of D4 doubled the ring and regulator benches,
        which now run trapezoidal integration too, and the regulator bench settles for 0.5 us
-       instead of 1 us. Not yet met: the converter bench takes 1082 CPU-seconds at ff against
-       its line of 900 (1148 in the CI run of d1a6e67), the regulator bench 181 at ff against
-       180 in that CI run, and the ring bench 119 at ff against 120, too close to count (pending
-       list, cpu_converter, cpu_regulator and cpu_ring). The transfer bench takes 531 against
-       600.
-     - CPU time of every bench at every corner in the README, from the CI run of d1a6e67.
+       instead of 1 us. Not yet met: the converter bench takes 1187 CPU-seconds at ff against
+       its line of 900 and the ring bench 122 at ff against 120 in the CI run of 45e35ab, and the
+       regulator bench 178 at ff against 180 there, too close to count (pending list,
+       cpu_converter, cpu_ring and cpu_regulator). The transfer bench takes 549 against 600, the
+       model bench 276 at ff against 300.
+     - CPU time of every bench at every corner in the README, from the CI run of 45e35ab.
    * - R5
      - The square-root law leaves about 7.5% of full scale after two-point trim against the 4%
        of the INL stretch row.
      - serious for a stretch row
      - The row was expected to stay unmet until the digital correction lands. The drawn ring's
        curve is straighter than the plan's: after trim at 0.6 and 1.05 V the model fitted from
-       the extracted core leaves 3.00, 2.75 and 3.20% of full scale at tt, ss and ff.
+       the extracted core leaves 3.01, 2.75 and 3.22% of full scale at tt, ss and ff.
      - ``model`` bench, stretch row inl on a 200-word ramp at every corner, and ``make
-       linearity``, 2200 words at every corner (doc/linearity.md), both at commit 32c81a7, both
+       linearity``, 2200 words at every corner (doc/linearity.md), both at commit cc34873, both
        from the model.
    * - R6
      - 0.85 pF on vring gives 10 mV of ripple, not 5 mV.
@@ -109,10 +109,10 @@ found D3 and the drawn core D4. Each row names the run that now covers the case.
      - The model gets a correlated frequency-noise term from .noise of the ring and of vring
        times the ring's rail sensitivity, stated as an estimate: white noise averaged over each
        sample plus flicker noise drawn as one first-order process a decade from 10 Hz to 1 MHz.
-       The estimate gives 5.40, 4.73 and 7.46 LSB12 at tt, ss and ff against the stretch row's
+       The estimate gives 5.40, 4.72 and 7.45 LSB12 at tt, ss and ff against the stretch row's
        0.5, mostly from the ring's own flicker noise (pending list, stretch_code_noise).
      - ``model`` bench, stretch row code_noise at every corner (``make model`` at commit
-       32c81a7, model).
+       cc34873, model).
    * - D1
      - ngspice stopped with "timestep too small" in 6 of the 33 simulations of a whole run (the
        ss and ff converter runs and 4 of the 20 mismatch runs of the ring bench), at the same

@@ -100,7 +100,7 @@ benches still ran gear at reltol 1e-3.
 
 ### Model, logic and flow
 
-The model rows come from `make model` at commit 32c81a7, the model bench at tt, ss and ff, each
+The model rows come from `make model` at commit cc34873, the model bench at tt, ss and ff, each
 corner's model fitted from its own extracted-core tables (`model/bench.py`). The bench takes the
 ring's frequency at seven inputs, its rail sensitivity and the ring time that each sample clock
 costs from the extracted core, and the frequency noise of ring and rail from .noise as an
@@ -108,14 +108,15 @@ estimate. It fits a cubic through the table and runs the SystemVerilog model in 
 Agreement compares the model's mean count per sample with the core's own, counted over four
 whole sample windows in runs apart from the table, and 0.8 V is not a table point. Gain and INL
 come from the model without its noise, and the code noise from the model with it. The logic and
-flow rows come from `signoff sim signoff/viswell.toml logic flow` at the same commit.
+flow rows come from `signoff sim signoff/viswell.toml logic flow` at commit 32c81a7, and the CI
+run of 45e35ab repeated them.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| gain | at least 10 codes/mV | 49.3 | 42.5 | 57.1 | model |
-| agreement | at most 1% | 0.15% | 0.30% | 0.12% | model |
-| inl (stretch) | at most 4% FS | 3.00% | 2.75% | 3.20% | model |
-| code_noise (stretch) | at most 0.5 LSB12 | 5.40 | 4.73 | 7.46 | model |
+| gain | at least 10 codes/mV | 49.4 | 42.6 | 57.3 | model |
+| agreement | at most 1% | 0.16% | 0.30% | 0.11% | model |
+| inl (stretch) | at most 4% FS | 3.01% | 2.75% | 3.22% | model |
+| code_noise (stretch) | at most 0.5 LSB12 | 5.40 | 4.72 | 7.45 | model |
 | logic_bench | 0 failures | 0 | | | logic |
 | logic_reset | 0 unknown outputs | 0 | | | logic |
 | flow_violations | 0 | 0 | | | flow |
@@ -134,8 +135,8 @@ The logic bench drives the RTL from the model's phase stream (tt fit, `tests/cas
 the model's own arithmetic. The reset test in Icarus counts every X or Z on an output from reset
 until after the second word. The planted faults of this part are caught: H + 1 taken on the
 wrong level of s0 gives 9250 failures in the logic bench, and the missing via of the ring's well
-gives a gain of 0.08 codes/mV at tt (`signoff sim` of the model bench on a patched copy of
-32c81a7).
+gives a gain of 0.24, 0.16 and 0.16 codes/mV at tt, ss and ff (`signoff sim` of the model
+bench on a patched copy of cc34873).
 
 ## Commands
 
@@ -174,42 +175,41 @@ uses, runs `make check` and prints `signoff/pending`. `make mc` writes its table
 
 ## CPU time
 
-Seconds of one run of each bench in the CI run of commit d1a6e67 (`.ci/run` on a clean clone,
+Seconds of one run of each bench in the CI run of commit 45e35ab (`.ci/run` on a clean clone,
 2026-12-26), one ngspice thread each, taken from the times at which signoff wrote each run's deck
-and its log, on this 8-core machine with at most eight runs side by side. The line is each
-bench's budget in the architecture.
+or header and its log, on this 8-core machine with at most eight runs side by side. The flow runs
+two threads, and its figure is their user and system time. The line is each bench's budget in
+the architecture. The model bench ran the same decks as now except the 1 TOhm node shunts of
+cc34873 (design notes, Model).
 
 | bench | tt | ss | ff | line |
 |---|---|---|---|---|
-| ring | 87 | 87 | 119 | 120 |
-| ring, each of the 20 mismatch samples | 85 to 93 | | | 120 |
-| leakage, 85 C | 123 | 102 | 158 | 180 |
-| regulator | 159 | 129 | 181 | 180 |
-| sampler, each of the 20 mismatch samples | 10 to 15 | | | 180 |
-| converter | 922 | 826 | 1148 | 900 |
-| transfer | 531 | | | 600 |
-| model | 206 | 199 | 257 | 300 |
-| logic | 12 | | | 300 |
-| flow | 176 | | | 300 |
+| ring | 92 | 94 | 122 | 120 |
+| ring, each of the 20 mismatch samples | 89 to 101 | | | 120 |
+| leakage, 85 C | 134 | 107 | 166 | 180 |
+| regulator | 162 | 132 | 178 | 180 |
+| sampler, each of the 20 mismatch samples | 11 to 14 | | | 180 |
+| converter | 971 | 874 | 1187 | 900 |
+| transfer | 549 | | | 600 |
+| model | 212 | 208 | 276 | 300 |
+| logic | 9 | | | 300 |
+| flow | 171 | | | 300 |
 
-The model, logic and flow benches are not in that CI run. Their seconds come from `make model`
-at commit 32c81a7, three corners side by side, from the times at which signoff wrote each run's
-header and its log, and from the run times of the logic and flow scripts at the same commit
-(the flow's user and system time, two threads). The converter at tt and ff and the regulator at ff are over their lines and stand in
-`signoff/pending` (cpu_converter, cpu_regulator). The ring's ff run is one second under its line,
-less than a run's load moves these figures, so it stays listed too (cpu_ring). In the whole spec
-run of 35c7bc2 the converter took 887, 808 and 1082 seconds, and in the `signoff sim` run named
-under Results the ring took 91, 88 and 116 and the regulator 148, 125 and 159. In the CI run of
-cc00116, where the ring and regulator still ran gear, the ring took 110, 107 and 149 seconds and
-the regulator 254, 188 and 315. Buffering the level shifters' outputs (design notes, Level
-shifter and sampler) had roughly doubled both benches: before it the ring took 63, 63 and 108
-seconds and the regulator 115, 108 and 145 (CI run of 2e1b2d2). Trapezoidal integration, at
-reltol 5e-4 for the ring, and shorter settling in the regulator bench halved the regulator and
-took a fifth off the ring (design notes, Benches). The converter took 1007, 1008 and 1792
-seconds in the CI run of 2e1b2d2, before it moved to trapezoidal integration. The converter's
-time-out is 30 minutes, against 19 for its ff run in the CI run of d1a6e67. That CI run took 33
-minutes, its spec check 25 and its planted faults 7; the CI run of cc00116 took 43, 16 of them
-for the faults.
+The converter at tt and ff and the ring at ff are over their lines and stand in
+`signoff/pending` (cpu_converter, cpu_ring). The regulator's ff run is two seconds under its
+line, less than a run's load moves these figures (it took 181 in the CI run of d1a6e67), so it
+stays listed too (cpu_regulator). In the CI run of d1a6e67 the ring took 87, 87 and 119 seconds,
+the regulator 159, 129 and 181 and the converter 922, 826 and 1148. In the CI run of cc00116,
+where the ring and regulator still ran gear, the ring took 110, 107 and 149 seconds and the
+regulator 254, 188 and 315. Buffering the level shifters' outputs (design notes, Level shifter
+and sampler) had roughly doubled both benches: before it the ring took 63, 63 and 108 seconds
+and the regulator 115, 108 and 145 (CI run of 2e1b2d2). Trapezoidal integration, at reltol 5e-4
+for the ring, and shorter settling in the regulator bench halved the regulator and took a fifth
+off the ring (design notes, Benches). The converter took 1007, 1008 and 1792 seconds in the CI
+run of 2e1b2d2, before it moved to trapezoidal integration. The converter's time-out is 30
+minutes, against 20 for its ff run in the CI run of 45e35ab. That CI run took 39 minutes, its
+spec check 26 and its planted faults 12; the CI run of d1a6e67, before the model, logic and flow
+benches, took 33.
 
 ## Open items
 

@@ -73,13 +73,13 @@ tables. The runs are listed below the table.
 | ring frequency at 1.1 V | 52.2 | 73.4 | 102.3 | MHz | extracted | A |
 | tuning ratio f(1.1 V) / f(0.55 V) | 0.655 | 0.695 | 0.731 | | extracted | A |
 | tuning ratio over 100 mismatch samples, tt | 0.691 | 0.695 | 0.698 | | extracted | E |
-| word at 0.55 V | 79,640 | 105,697 | 139,998 | codes | model | C |
-| word at 1.1 V | 52,177 | 73,429 | 102,309 | codes | model | C |
-| smallest gain over the range | 42.5 | 49.3 | 57.1 | codes/mV | model | C |
-| INL after two-point trim | 2.75 | 3.00 | 3.20 | % FS | model | C, D |
-| error after trim at 0.55 V | -1.93 | -1.67 | -1.49 | % FS | model | D |
-| error after trim at 1.1 V | -1.38 | -1.33 | -1.23 | % FS | model | D |
-| code noise at DC, estimate | 4.73 | 5.40 | 7.46 | LSB12 | model | C |
+| word at 0.55 V | 79,642 | 105,694 | 139,985 | codes | model | C |
+| word at 1.1 V | 52,178 | 73,422 | 102,304 | codes | model | C |
+| smallest gain over the range | 42.6 | 49.4 | 57.3 | codes/mV | model | C |
+| INL after two-point trim | 2.75 | 3.01 | 3.22 | % FS | model | C, D |
+| error after trim at 0.55 V | -1.91 | -1.67 | -1.49 | % FS | model | D |
+| error after trim at 1.1 V | -1.36 | -1.32 | -1.23 | % FS | model | D |
+| code noise at DC, estimate | 4.72 | 5.40 | 7.45 | LSB12 | model | C |
 | model against core, mean count at 0.55, 0.8, 1.1 V | | | 0.30 | % | model, extracted | C |
 | conversion error, mean count against the ring | | 0.004 | 0.006 | % | extracted | B |
 | input current, 85 C | 0.066 | 0.094 | 0.094 | nA | extracted | B |
@@ -110,8 +110,8 @@ estimated as
     vin = 0.6 V + (word - word(0.6 V)) * 0.45 V / (word(1.05 V) - word(0.6 V))
 
 Offset and gain are zero at the trim points by construction. What remains is the bow of the
-square-root body-effect law: the error is largest near 0.815 V, 3.00% of full scale at tt
-(16.5 mV), and turns negative outside the trim points, -1.67% at 0.55 V and -1.33% at 1.1 V.
+square-root body-effect law: the error is largest near 0.817 V, 3.01% of full scale at tt
+(16.6 mV), and turns negative outside the trim points, -1.67% at 0.55 V and -1.32% at 1.1 V.
 A polynomial correction of the square-root law is planned in the logic.
 
 ![INL after trim](img/inl.png)
@@ -152,10 +152,10 @@ over twenty times the analog power.
 |---|---|---|
 | A | `signoff sim signoff/viswell.toml ring regulator --corner tt,ss,ff --samples 20` | d1a6e67 |
 | B | whole spec run, `signoff run signoff/viswell.toml --only spec` on a clean clone | 35c7bc2 |
-| C | `make model`, the model bench at tt, ss and ff | 32c81a7 |
-| D | `make linearity`, 2200 words at each corner (doc/linearity.md) | 32c81a7 |
+| C | `make model`, the model bench at tt, ss and ff | cc34873 |
+| D | `make linearity`, 2200 words at each corner (doc/linearity.md) | cc34873 |
 | E | `make mc`, 100 samples at tt (doc/mismatch.md) | 4feee66 |
-| F | `signoff sim signoff/viswell.toml flow`, the flow bench | 32c81a7 |
+| F | `signoff sim signoff/viswell.toml flow`, its report made again with reset held released | 32c81a7 |
 
 The plots are made by `make plots` (doc/plots.py) from the model bench's tables (run C), the
 linearity ramp (run D), and the regulator and converter benches at tt and the drawn core's GDS
