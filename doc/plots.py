@@ -198,34 +198,32 @@ def save(figure, out, name):
     print(f"wrote {path}")
 
 
-def plot_frequency(model_out, out):
+def plot_corners(tables, columns, min_rows, style, ylabel, out, name, zero_line=False):
+    """One curve a corner from each corner's table, the first column against the input."""
     figure = new_figure()
     axes = figure.add_subplot()
     for corner in CORNERS:
-        path = run_folder(model_out, "model", corner) / "table.csv"
-        table = read_csv(path, ("vin_v", "freq_mhz"), MODEL_ROWS)
-        axes.plot(table[:, 0], table[:, 1], "o-", markersize=3, color=CORNER_COLOURS[corner], label=corner)
+        table = read_csv(tables(corner), columns, min_rows)
+        axes.plot(table[:, 0], table[:, 1], style, markersize=3, color=CORNER_COLOURS[corner], label=corner)
+    if zero_line:
+        axes.axhline(0, color="black", linewidth=0.6)
     axes.set_xlabel("input (V)")
-    axes.set_ylabel("ring frequency (MHz)")
+    axes.set_ylabel(ylabel)
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()
-    save(figure, out, "freq_vs_input.png")
+    save(figure, out, name)
+
+
+def plot_frequency(model_out, out):
+    plot_corners(lambda corner: run_folder(model_out, "model", corner) / "table.csv",
+                 ("vin_v", "freq_mhz"), MODEL_ROWS, "o-", "ring frequency (MHz)", out,
+                 "freq_vs_input.png")
 
 
 def plot_inl(folder, out):
-    figure = new_figure()
-    axes = figure.add_subplot()
-    for corner in CORNERS:
-        table = read_csv(Path(folder) / f"inl_{corner}.csv", ("vin_v", "inl_pct_fs"), 2)
-        axes.plot(table[:, 0], table[:, 1], "-", color=CORNER_COLOURS[corner], label=corner)
-    axes.axhline(0, color="black", linewidth=0.6)
-    axes.set_xlabel("input (V)")
-    axes.set_ylabel("INL after two-point trim (% of full scale)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    save(figure, out, "inl.png")
+    plot_corners(lambda corner: Path(folder) / f"inl_{corner}.csv", ("vin_v", "inl_pct_fs"), 2, "-",
+                 "INL after two-point trim (% of full scale)", out, "inl.png", zero_line=True)
 
 
 def plot_loop_gain(regulator_out, out):

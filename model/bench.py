@@ -66,7 +66,7 @@ def run_deck(template, name, tokens):
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
                             env=dict(os.environ, PDK="ihp-sg13g2"))
     words = log.read_text(errors="replace") if log.is_file() else ""
-    if result.returncode != 0 or "rror" in words or "timestep too small" in words:
+    if result.returncode != 0 or "error" in words.lower() or "timestep too small" in words:
         raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
     return folder
 
@@ -324,14 +324,16 @@ def main():
 
     print(f"rail_sensitivity_mhz_per_v = {parameters.rail_sensitivity / 1e6:.2f}")
     print(f"kick_delay_ps = {parameters.kick_delay * 1e12:.2f}")
-    print(f"input_noise_white_nv = {np.sqrt(parameters.input_noise[0]) * 1e9:.3f}")
-    print(f"input_noise_1hz_nv = {np.sqrt(parameters.input_noise[1]) * 1e9:.3f}")
-    print(f"rail_noise_white_nv = {np.sqrt(parameters.rail_noise[0]) * 1e9:.3f}")
-    print(f"rail_noise_1hz_nv = {np.sqrt(parameters.rail_noise[1]) * 1e9:.3f}")
-    names = ["gain_min_codes_per_mv", "agreement_pct", "inl_pct_fs"]
-    names += ["code_noise_lsb12"] if noise_estimated else []
-    for name in names:
+    for name in ("gain_min_codes_per_mv", "agreement_pct", "inl_pct_fs"):
         print(f"{name} = {values[name]:.4g}")
+
+    # Without a noise fit the model ran quiet, and none of its noise figures is printed.
+    if noise_estimated:
+        print(f"input_noise_white_nv = {np.sqrt(parameters.input_noise[0]) * 1e9:.3f}")
+        print(f"input_noise_1hz_nv = {np.sqrt(parameters.input_noise[1]) * 1e9:.3f}")
+        print(f"rail_noise_white_nv = {np.sqrt(parameters.rail_noise[0]) * 1e9:.3f}")
+        print(f"rail_noise_1hz_nv = {np.sqrt(parameters.rail_noise[1]) * 1e9:.3f}")
+        print(f"code_noise_lsb12 = {values['code_noise_lsb12']:.4g}")
     return 0
 
 

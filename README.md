@@ -198,7 +198,10 @@ cc34873 (design notes, Model).
 The converter at tt and ff and the ring at ff are over their lines and stand in
 `signoff/pending` (cpu_converter, cpu_ring). The regulator's ff run is two seconds under its
 line, less than a run's load moves these figures (it took 181 in the CI run of d1a6e67), so it
-stays listed too (cpu_regulator). In the CI run of d1a6e67 the ring took 87, 87 and 119 seconds,
+stays listed too (cpu_regulator). The CI run of ea9ed2b, with the model decks' node shunts
+added, took 39 minutes, with the ring at 113, 108 and 138 seconds, the regulator at 160, 133
+and 174, the converter at 987, 909 and 1179 and the model bench at 225, 204 and 287, more load
+on the machine than before. In the CI run of d1a6e67 the ring took 87, 87 and 119 seconds,
 the regulator 159, 129 and 181 and the converter 922, 826 and 1148. In the CI run of cc00116,
 where the ring and regulator still ran gear, the ring took 110, 107 and 149 seconds and the
 regulator 254, 188 and 315. Buffering the level shifters' outputs (design notes, Level shifter

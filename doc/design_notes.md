@@ -144,7 +144,8 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
   `grep -m 5`.
 
 - **Flow near its CPU line.** The first complete flow of the logic took about 254 CPU-seconds
-  against the 5 minutes of the flow bench, most of it pin access and detailed routing. One site
+  against the 5 minutes of the flow bench, most of it pin access and detailed routing
+  (`flow/run.sh` on the working tree before 32c81a7, whose logs are not kept). One site
   of padding either side of every cell brought it to 176 (157 user and 19 system, two threads).
   At a placement density of 0.6 one routing violation outlived ten detailed-route passes, so the
   flow places at 0.5 in a core at 40% utilisation.
