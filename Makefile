@@ -1,20 +1,20 @@
 CORNER ?= tt
 VIN ?= 0.825
 CORNERS := tt ss ff
-CELLS := bias ldo ring level_shifter sampler
+CELLS := bias ldo ring level_shifter sampler pin_load
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM_RTL := rtl/reset_sync.sv rtl/gray_counter.sv rtl/phase_decode.sv rtl/sinc2_decimator.sv \
   rtl/viswell_logic.sv rtl/viswell_cosim.sv
 COSIM := build/cosim/viswell_cosim.so
-DRAWN := ring level_shifter sampler core
+DRAWN := ring level_shifter sampler pin_load core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := $(DRAWN:%=build/layout/%.gds)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist cosim layout extract rules check test signoff sim test-logic mc crossings model \
-  linearity plots decim-flow clean
+.PHONY: all netlist cosim layout extract rules check test signoff sim test-logic mc crossings split \
+  model linearity plots decim-flow clean
 
 all: netlist cosim
 
@@ -49,6 +49,7 @@ rules: $(GDS)
 # Each drawn cell alone (DRC, LVS, extraction, its own row), then the ring benches on the
 # extracted core.
 extract: all layout
+	@echo "make extract: about 5 minutes; the ring and leakage benches run last"
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	$(MAKE) rules
 	signoff sim signoff/viswell.toml ring leakage --samples 0 --out build/extracted_core
@@ -59,6 +60,7 @@ test-logic:
 # THE TEST COMMAND
 # Every part runs, and any failure fails the target at the end.
 check: all layout
+	@echo "make check: about 40 minutes on 8 cores; each signoff run prints its verdict as it ends"
 	status=0; \
 	python3 -m pytest -q tests || status=1; \
 	python3 layout/rules.py $(GDS) || status=1; \
@@ -66,26 +68,35 @@ check: all layout
 	signoff run signoff/viswell.toml || status=1; \
 	exit $$status
 
+# The corner and input are checked before anything is built.
 sim:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "CORNER=$(CORNER) is not a corner; use one of: $(CORNERS)" >&2; exit 2;; esac
 	@python3 -c "import sys; v=float('$(VIN)'); sys.exit(0 if 0 <= v <= 1.32 else 1)" 2>/dev/null || \
 	  { echo "VIN=$(VIN) is outside the allowed 0 to 1.32 V (a number in volts)" >&2; exit 2; }
-	$(MAKE) all
+	$(MAKE) all layout
+	@echo "make sim: one converter run at $(CORNER), about 16 minutes (20 at ff); signoff prints its figures at the end"
 	signoff sim signoff/viswell.toml converter --corner $(CORNER) --at vin=$(VIN)
 
 # MISMATCH RUN
-# Outside CI: 100 fixed-seed samples of the ring and sampler benches at tt.
+# Outside CI: 100 fixed-seed samples of the ring and sampler benches at tt, and a few of the whole
+# converter for phase_tracking under mismatch.
 MC_SAMPLES := 100
+MC_CONVERTER_SAMPLES := 5
 MC_SEED := 1
 MC_JOBS ?= 8
 
 mc: all layout
+	@echo "make mc: about 45 minutes on 8 cores, the converter samples (16 minutes each) last"
 	-signoff sim signoff/viswell.toml ring sampler --corner tt --samples $(MC_SAMPLES) \
 	  --seed $(MC_SEED) -j $(MC_JOBS) --out build/mc
-	python3 benches/mc.py build/mc/spec ring sampler --run "$(MC_SAMPLES) samples at tt with seed \
-	  $(MC_SEED) (sample numbers from 10001), extracted ring, level shifters and samplers, \
-	  \`signoff sim\` on $$(date -u +%F) at $$(git describe --always --dirty)." > build/mc/summary.md
+	-signoff sim signoff/viswell.toml converter --corner tt --samples $(MC_CONVERTER_SAMPLES) \
+	  --seed $(MC_SEED) -j $(MC_JOBS) --out build/mc_converter
+	python3 benches/mc.py build/mc/spec ring sampler --converter build/mc_converter/spec \
+	  --run "$(MC_SAMPLES) samples of the ring and sampler benches and $(MC_CONVERTER_SAMPLES) of the \
+	  converter at tt with seed $(MC_SEED) (sample numbers from 10001), extracted ring, level shifters \
+	  and samplers, \`signoff sim\` on $$(date -u +%F) at $$(git describe --always --dirty)." \
+	  > build/mc/summary.md
 	cp build/mc/summary.md doc/mismatch.md
 
 # CROSSINGS
@@ -96,12 +107,21 @@ CROSSINGS := ss_high_vdd,ff_low_vdd,ff_slow_rc,ss_fast_rc
 CROSS_JOBS ?= 8
 
 crossings: all layout
+	@echo "make crossings: about 40 minutes on 8 cores"
 	-signoff sim sim/crossings.toml ring leakage regulator sampler startup --corner $(CROSSINGS) \
 	  --samples 0 -j $(CROSS_JOBS) --out build/crossings
 	-signoff sim sim/crossings.toml startup --corner tt,ss,ff --samples 0 -j $(CROSS_JOBS) \
 	  --out build/crossings_startup
+	-signoff sim sim/crossings.toml startup_vref --corner tt,ss,ff --at vref_late=0,1 --samples 0 \
+	  -j $(CROSS_JOBS) --out build/crossings_vref
 	-signoff sim signoff/level_shifter.toml level_shifter_delay --corner ss --at vdd=1.32 \
 	  --samples 0 --out build/crossings_shifter
+
+# SUPPLY SPLIT
+# Outside CI: the analog supply current by block at tt, ss and ff, at mid-scale and at 0.55 V.
+split: all layout
+	@echo "make split: about 5 minutes on 3 cores"
+	signoff sim signoff/viswell.toml split --corner tt,ss,ff --samples 0 -j 3 --out build/split
 
 # MODEL
 # The model bench at the three corners, each fitted from its own extracted-core tables, and the
@@ -109,6 +129,7 @@ crossings: all layout
 MODEL_JOBS ?= 3
 
 model: all layout
+	@echo "make model: about 5 minutes on 3 cores"
 	signoff sim signoff/viswell.toml model --corner tt,ss,ff --samples 0 -j $(MODEL_JOBS) \
 	  --out build/model
 	python3 model/compare.py build/model/spec/model
@@ -116,6 +137,7 @@ model: all layout
 # A ramp of 2200 words on each corner's fitted model. Its INL table goes to doc/linearity.md.
 linearity:
 	@test -f build/model/spec/model/tt/params.txt || $(MAKE) model
+	@echo "make linearity: about 2 minutes"
 	python3 model/linearity.py build/model/spec/model --out build/linearity \
 	  --run "Made by \`make linearity\` on $$(date -u +%F) at $$(git describe --always --dirty)."
 	cp build/linearity/linearity.md doc/linearity.md
@@ -124,6 +146,7 @@ linearity:
 # The logic through the kit's stock OpenROAD flow, then its slack at the slow and fast corners,
 # its route violations and its power.
 decim-flow:
+	@echo "make decim-flow: about 3 minutes"
 	flow/run.sh && flow/report.py
 
 # PLOTS
@@ -131,6 +154,7 @@ decim-flow:
 # the linearity ramp, the regulator and converter benches at tt, and the drawn core.
 plots: all layout
 	@test -f build/linearity/inl_tt.csv || $(MAKE) linearity
+	@echo "make plots: about 17 minutes, the converter run at tt the longest"
 	signoff sim signoff/viswell.toml regulator converter --corner tt --samples 0 -j 2 \
 	  --out build/plot_runs
 	python3 doc/plots.py --model build/model --inl build/linearity --regulator build/plot_runs \

@@ -8,15 +8,17 @@
 .csparam vdd={vdd}
 
 * SUPPLY RAMP
+* The sample clock's inverter is the chip's clock driver, not the IP, so it has a supply of its own
+* and stays out of the supply figure. Every analog block and the core's kit cells are on vdd.
 vdd vdd 0 pwl(0 0 2u {vdd})
-vddd vddd 0 pwl(0 0 2u {vdd})
+vdd_clock vdd_clock 0 pwl(0 0 2u {vdd})
 vref vref 0 pwl(0 0 2u {vref})
 
 * INPUT
 vin vin_src 0 {vin}
 rin vin_src vin 50k
 
-xdut vdd vddd 0 vin vref clk ring_clk s0 s1 s2 s3 s4 viswell
+xdut vdd 0 vin vref clk ring_clk s0 s1 s2 s3 s4 viswell
 
 .include $ROOT/benches/logic.inc
 

@@ -5,7 +5,7 @@
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vddd vddd 0 {vdd}
+vdd_clock vdd_clock 0 {vdd}
 vring vring 0 {vref}
 
 * INPUT
@@ -15,11 +15,11 @@ rin vin_src well 50k
 * SAMPLE CLOCK
 vclk clk 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
 
-xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
+xcore vdd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
 
 * The extraction has no junction for the ring's well, so the converter's stand-in goes on the well
 * here too (netlist/viswell.spice).
-xwell well 0 ddnwpsub w=12u l=3u
+xwell well 0 ddnwpsub w=14.2u l=2.71u
 
 .ic v(xcore.p0)=0 v(xcore.p1)={vref} v(xcore.p2)=0
 .option method=gear reltol=1e-3

@@ -8,7 +8,7 @@
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vddd vddd 0 {vdd}
+vdd_clock vdd_clock 0 {vdd}
 vring vring 0 {vref}
 
 * INPUT
@@ -19,14 +19,14 @@ rin vin_src well 50k
 * SAMPLE CLOCK
 vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
 rclk clk_src clk_in 1k
-xclk clk clk_in vddd 0 sg13g2_inv_1
+xclk clk clk_in vdd_clock 0 sg13g2_inv_1
 
-xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
+xcore vdd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
 
 * The ring's n-well holds only the ring PMOS and their dummies. The kit has no plain n-well to
 * substrate junction model, so the outer junction of its isolation box stands in, sized to the
-* estimated drawn well (12 um x 3 um).
-xwell well 0 ddnwpsub w=12u l=3u
+* drawn well (14.2 um x 2.71 um, layout/ring.tcl).
+xwell well 0 ddnwpsub w=14.2u l=2.71u
 
 .ic v(xcore.p0)=0 v(xcore.p1)={vref} v(xcore.p2)=0
 * The step is held to 20 ps because the well's kickback charge is not integrated exactly. With

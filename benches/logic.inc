@@ -2,7 +2,7 @@
 * The source idles low, so the inverted clock that the samplers see first rises 50 ns after tclock.
 vclk clk_src 0 pulse(0 {vdd} {tclock} 100p 100p 49.9n 100n)
 rclk clk_src clk_in 1k
-xclk clk clk_in vddd 0 sg13g2_inv_1
+xclk clk clk_in vdd_clock 0 sg13g2_inv_1
 vrst rst_n 0 pwl(0 0 {tclock - 200n} 0 {tclock - 199.9n} {vdd})
 
 * LOGIC

@@ -24,6 +24,13 @@ FIGURES = {
         ("hysteresis_mv", "mV", None, None),
         ("decision_ns", "ns", None, 2),
     ],
+    "converter": [
+        ("phase_error_max", "transitions", None, 2),
+        ("count_error_pct", "%", None, 1),
+        ("ring_mhz", "MHz", None, None),
+        ("supply_ua", "uA", None, None),
+        ("vring_ripple_mv", "mV", None, 5),
+    ],
 }
 
 
@@ -126,10 +133,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", help="the spec folder of the run, such as build/mc/spec")
     parser.add_argument("benches", nargs="+", choices=sorted(FIGURES))
+    parser.add_argument("--converter", help="the spec folder of a converter run, added last")
     parser.add_argument("--run", help="one line naming the run, printed above the tables")
     args = parser.parse_args(argv)
     try:
         parts = [table(args.spec, bench) for bench in args.benches]
+        if args.converter:
+            parts.append(table(args.converter, "converter"))
     except SummaryError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -169,17 +169,31 @@ def read_word(time, data, name, edges, picks, vdd):
     return decode_word(sample_at(time, column(data, name), edges[picks + 1] - READ_AHEAD), vdd, 12)
 
 
+def startup_figures(time, data, vref):
+    """Rail, ring and reference start-up times from the start of the supply ramp."""
+    bias = column(data, "vbn")
+    final = float(np.mean(bias[time > time[-1] - 1e-6]))
+    return {
+        "rail_settle_us": settle_time(time, column(data, "vring"), vref, RAIL_BAND * vref) * 1e6,
+        "osc_start_us": oscillation_onset(time, column(data, "p0"), vref) * 1e6,
+        "ref_settle_us": settle_time(time, bias, final, REFERENCE_BAND) * 1e6,
+    }
+
+
+def startup_vref_figures(data, vref):
+    """Start-up figures, and the rail's settling counted from the moment vref itself settles."""
+    time = column(data, "time")
+    figures = startup_figures(time, data, vref)
+    arrival = settle_time(time, column(data, "reference"), vref, RAIL_BAND * vref) * 1e6
+    figures["vref_settle_us"] = arrival
+    figures["rail_after_vref_us"] = figures["rail_settle_us"] - arrival
+    return figures
+
+
 def converter_figures(data, vref, vdd, latency, samples):
     time = column(data, "time")
     rings = [column(data, f"p{index}") for index in range(5)]
-
-    figures = {
-        "rail_settle_us": settle_time(time, column(data, "vring"), vref, RAIL_BAND * vref) * 1e6,
-        "osc_start_us": oscillation_onset(time, rings[0], vref) * 1e6,
-    }
-    bias = column(data, "vbn")
-    final = float(np.mean(bias[time > time[-1] - 1e-6]))
-    figures["ref_settle_us"] = settle_time(time, bias, final, REFERENCE_BAND) * 1e6
+    figures = startup_figures(time, data, vref)
 
     edges = crossings(time, column(data, "clock"), vdd / 2, "rise")
     usable = valid_words(time, data, edges, vdd)
@@ -217,7 +231,7 @@ def transfer_figures(data, vdd, steps, samples, skip):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["converter", "transfer"])
+    parser.add_argument("bench", choices=["converter", "transfer", "startup_vref"])
     parser.add_argument("--waveforms", help="default: BENCH.dat in $SIGNOFF_DIR")
     parser.add_argument("--vdd", type=float, default=_environment("SIGNOFF_VDD"))
     parser.add_argument("--vref", type=float, default=_environment("SIGNOFF_VREF"))
@@ -237,6 +251,8 @@ def main(argv=None):
         data = read_wrdata(waveforms)
         if args.bench == "converter":
             figures = converter_figures(data, args.vref, args.vdd, args.latency, args.samples)
+        elif args.bench == "startup_vref":
+            figures = startup_vref_figures(data, args.vref)
         else:
             figures = transfer_figures(data, args.vdd, args.steps, args.samples, args.skip)
     except MeasureError as error:

@@ -8,7 +8,7 @@
 
 * SUPPLY RAMP
 vdd vdd 0 pwl(0 0 2u {vdd})
-vddd vddd 0 pwl(0 0 2u {vdd})
+vdd_clock vdd_clock 0 pwl(0 0 2u {vdd})
 vref vref 0 pwl(0 0 2u {vref})
 
 * INPUT
@@ -19,9 +19,9 @@ rin vin_src vin 50k
 * SAMPLE CLOCK
 vclk clk_src 0 pulse(0 {vdd} 2.5u 100p 100p 49.9n 100n)
 rclk clk_src clk_in 1k
-xclk clk clk_in vddd 0 sg13g2_inv_1
+xclk clk clk_in vdd_clock 0 sg13g2_inv_1
 
-xdut vdd vddd 0 vin vref clk ring_clk s0 s1 s2 s3 s4 viswell
+xdut vdd 0 vin vref clk ring_clk s0 s1 s2 s3 s4 viswell
 
 .option method=gear reltol=1e-3
 

@@ -10,7 +10,7 @@
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vddd vddd 0 {vdd}
+vdd_clock vdd_clock 0 {vdd}
 vref vref 0 {vref}
 
 * INPUT
@@ -20,7 +20,7 @@ vin vin_src 0 pwl(0 0.55 {tclock + tstep + 300n} 0.55 {tclock + tstep + 301n} 0.
 + {tclock + 2 * tstep + 300n} 0.825 {tclock + 2 * tstep + 301n} 1.1)
 rin vin_src vin 50k
 
-xdut vdd vddd 0 vin vref clk ring_clk s0 s1 s2 s3 s4 viswell
+xdut vdd 0 vin vref clk ring_clk s0 s1 s2 s3 s4 viswell
 
 .include $ROOT/benches/logic.inc
 

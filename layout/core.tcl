@@ -8,7 +8,7 @@ crashbackups stop
 # CELLS
 # The drawn cells and the kit's delay cell go into the GDS unchanged.
 gds readonly true
-foreach cell {ring level_shifter sampler} {
+foreach cell {ring level_shifter sampler pin_load} {
     gds read $root/build/layout/$cell.gds
 }
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
@@ -94,6 +94,7 @@ array set sampler [measure sampler inp inn clk q vdd vss]
 array set shifter [measure level_shifter in out outb vdd vss vring]
 array set ring [measure ring p1 p2 vring well vss]
 array set delay [measure sg13g2_dlygate4sd3_1 A X]
+array set dummy [measure pin_load in]
 
 proc x {point} {return [lindex $point 0]}
 proc y {point} {return [lindex $point 1]}
@@ -171,8 +172,9 @@ set band_a [expr {$shifter_y + $shifter_top + 1.0}]
 set band_b [expr {$band_a + 5 * $track_pitch}]
 set spine_y [expr {$band_b + 4 * $track_pitch + $track_half + 1.0}]
 
-# Delay cells turned by 180 degrees, their vss rail on top beside the samplers' own, their input
-# under each sampler's inp wire
+# Delay cell and dummies turned by 180 degrees, their vss rail on top beside the samplers' own,
+# their input under each sampler's inp wire. Only phase 0 has the kit delay cell; the other four
+# have pin_load, a gate pair of the same row height.
 set delay_top [snap [expr {$spine_y + 0.5 + $delay_height + 0.4}]]
 set sampler_y [snap [expr {$delay_top + 0.5 - $sampler_bottom}]]
 
@@ -181,7 +183,14 @@ set pin_centre [expr {([x $sampler(inp)] + [x $sampler(inn)]) / 2.0}]
 for {set j 0} {$j < 5} {incr j} {
     set origin [snap [expr {$centre - $pin_centre + $sampler_pitch * ($j - 2)}]]
     lappend sampler_origin $origin
-    lappend delay_origin [snap [expr {$origin + [x $sampler(inp)] + [x $delay(A)]}]]
+    if {[lindex $phase_of $j] == 0} {
+        lappend load_cell sg13g2_dlygate4sd3_1
+        lappend load_pin $delay(A)
+    } else {
+        lappend load_cell pin_load
+        lappend load_pin $dummy(in)
+    }
+    lappend delay_origin [snap [expr {$origin + [x $sampler(inp)] + [x [lindex $load_pin $j]]}]]
 }
 
 # PLACEMENT
@@ -189,7 +198,7 @@ place ring v $ring_x $ring_y
 for {set j 0} {$j < 5} {incr j} {
     place level_shifter h [lindex $shifter_origin $j] $shifter_y
     place sampler 0 [lindex $sampler_origin $j] $sampler_y
-    place sg13g2_dlygate4sd3_1 180 [lindex $delay_origin $j] $delay_top
+    place [lindex $load_cell $j] 180 [lindex $delay_origin $j] $delay_top
 }
 
 # PHASE WIRES
@@ -255,7 +264,7 @@ for {set j 0} {$j < 5} {incr j} {
         via 1 $x3 $end_y
     }
     set x_inp [expr {$high - $high_half}]
-    set delay_a [transform 180 [lindex $delay_origin $j] $delay_top $delay(A)]
+    set delay_a [transform 180 [lindex $delay_origin $j] $delay_top [lindex $load_pin $j]]
     via 1 $x_inp [y $delay_a]
 }
 
@@ -319,9 +328,9 @@ bus_vias $vss_bus [expr {$vss_bus + $bus_width}] [expr {$shifter_vss - 0.25}] [e
 rect metal1 [expr {$ring_x + $ring_right - 0.5}] [expr {$ring_vss_y - 0.5}] [expr {$vss_bus + $bus_width}] [expr {$ring_vss_y + 0.5}]
 bus_vias $vss_bus [expr {$vss_bus + $bus_width}] [expr {$ring_vss_y - 0.5}] [expr {$ring_vss_y + 0.5}]
 
-# vddd joins the delay cells' vdd rails and leaves on the left.
-set vddd_left [expr {$vdd_bus - 2.0}]
-rect metal1 $vddd_left [expr {$delay_vdd - 0.22}] [lindex $delay_origin 4] [expr {$delay_vdd + 0.22}]
+# The delay cells' vdd rails join the vdd bus.
+rect metal1 $vdd_bus [expr {$delay_vdd - 0.22}] [lindex $delay_origin 4] [expr {$delay_vdd + 0.22}]
+bus_vias $vdd_bus [expr {$vdd_bus + $bus_width}] [expr {$delay_vdd - 0.22}] [expr {$delay_vdd + 0.22}]
 
 # RING RAIL AND WELL
 # vring leaves the ring downwards on metal2 and climbs on its own bus to the shifters' vring rail.
@@ -356,7 +365,6 @@ horizontal metal4 $yx $xx [expr {$vss_bus + $bus_width + 1.0}]
 # PORTS
 port_label vdd metal2 [expr {$vdd_bus + 1.0}] [expr {$sampler_vdd - 2.0}]
 port_label vss metal2 [expr {$vss_bus + 1.0}] [expr {$sampler_vss - 3.0}]
-port_label vddd metal1 [expr {$vddd_left + 0.3}] $delay_vdd
 port_label vring metal2 $vring_bus $below
 port_label well metal2 $xw [expr {$below - 1.0}]
 port_label clk metal4 [expr {($clk_first + $clk_last) / 2.0 + 1.0}] $spine_y

@@ -7,21 +7,21 @@
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vddd vddd 0 {vdd}
+vdd_clock vdd_clock 0 {vdd}
 vring vring 0 {vref}
 
 * INPUT
 vin vin_src 0 {vin_dc}
 rin vin_src well 50k
-xwell well 0 ddnwpsub w=12u l=3u
+xwell well 0 ddnwpsub w=14.2u l=2.71u
 
 * SAMPLE CLOCK
 * The samplers are clocked as in the converter, so the count carries their kickback on the ring.
 vclk clk_src 0 pulse({vdd} 0 5n 100p 100p 49.9n 100n)
 rclk clk_src clk_in 1k
-xclk clk clk_in vddd 0 sg13g2_inv_1
+xclk clk clk_in vdd_clock 0 sg13g2_inv_1
 
-xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
+xcore vdd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
 
 .ic v(xcore.p0)=0 v(xcore.p1)={vref} v(xcore.p2)=0
 * A node with no DC path, such as a well cut off from its port, stops the operating point at

@@ -7,20 +7,20 @@
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vddd vddd 0 {vdd}
+vdd_clock vdd_clock 0 {vdd}
 vring vring 0 {vref}
 
 * INPUT
 vin vin_src 0 dc {vin_dc} ac 1
 rin vin_src well 50k
-xwell well 0 ddnwpsub w=12u l=3u
+xwell well 0 ddnwpsub w=14.2u l=2.71u
 
 * The sample clock stands still and the ring sits at its operating point.
 vclk clk_src 0 0
 rclk clk_src clk_in 1k
-xclk clk clk_in vddd 0 sg13g2_inv_1
+xclk clk clk_in vdd_clock 0 sg13g2_inv_1
 
-xcore vdd vddd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
+xcore vdd vring 0 well clk ring_clk s0 s1 s2 s3 s4 core
 
 * A node with no DC path, such as a well cut off from its port, stops the operating point at
 * -20 C. 1 TOhm from every node to ground gives it one. It moved the gain by 0.3% at most.

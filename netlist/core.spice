@@ -1,6 +1,6 @@
 * viswell core: ring, level shifters and phase samplers
 
-.subckt core vdd vddd vring vss well clk ring_clk s0 s1 s2 s3 s4
+.subckt core vdd vring vss well clk ring_clk s0 s1 s2 s3 s4
 
 * RING
 xring vring vss well p0 p1 p2 p3 p4 ring
@@ -19,19 +19,22 @@ xs2 vdd vss clk o2 ob2 s2 sb2 sampler
 xs3 vdd vss clk o3 ob3 s3 sb3 sampler
 xs4 vdd vss clk o4 ob4 s4 sb4 sampler
 
-* LOGIC PIN LOADS
-* The p0 copy drives the counter clock. The other four carry the same cell as a dummy so that
-* the five phases see equal loads.
-* A kit delay cell, not a buffer: the counter and its hold register must change after the
-* samplers' view of p0 on both edges. The sampler decides on out against outb, the counter clock
-* on out alone. At ff, with a 50 ps buffer here, one sample in 100 decoded a ring cycle high
-* (phase_tracking 10 transitions), which fits H + 1 taken after H had moved (design notes, Logic).
-* The cell adds about 0.35 ns at tt (kit Liberty), far below the 3.3 ns half period of the
-* fastest ring.
-xb0 ring_clk o0 vddd vss sg13g2_dlygate4sd3_1
-xb1 nc_b1 o1 vddd vss sg13g2_dlygate4sd3_1
-xb2 nc_b2 o2 vddd vss sg13g2_dlygate4sd3_1
-xb3 nc_b3 o3 vddd vss sg13g2_dlygate4sd3_1
-xb4 nc_b4 o4 vddd vss sg13g2_dlygate4sd3_1
+* COUNTER CLOCK
+* A kit delay cell, not a buffer: the counter must change after the samplers' view of p0 on both
+* edges. The sampler decides on out against outb, the counter clock on out alone. At ff, with a
+* 50 ps buffer here, one sample in 100 decoded a ring cycle high (phase_tracking 10 transitions),
+* which fits H + 1 taken after H had moved (design notes, Logic). The cell adds about 0.35 ns at tt
+* (kit Liberty), far below the 3.3 ns half period of the fastest ring. It is analog IP on vdd and
+* counts in the supply current.
+xb0 ring_clk o0 vdd vss sg13g2_dlygate4sd3_1
+
+* PHASE LOAD DUMMIES
+* o1 to o4 carry the delay cell's input load so that the five phases stay matched. A gate pair
+* with nothing behind it, because a dummy delay cell switches at the ring rate for nothing
+* (3.2 uA each at tt).
+xd1 o1 vdd vss pin_load
+xd2 o2 vdd vss pin_load
+xd3 o3 vdd vss pin_load
+xd4 o4 vdd vss pin_load
 
 .ends core

@@ -1,6 +1,6 @@
 * viswell converter, analog part
 
-.subckt viswell vdd vddd vss vin vref clk ring_clk s0 s1 s2 s3 s4
+.subckt viswell vdd vss vin vref clk ring_clk s0 s1 s2 s3 s4
 
 * BIAS AND RING RAIL
 xbias vdd vss vbn bias
@@ -8,12 +8,12 @@ xbias vdd vss vbn bias
 xldo vdd vss vref vbn vring vring ldo
 
 * CORE
-xcore vdd vddd vring vss vin clk ring_clk s0 s1 s2 s3 s4 core
+xcore vdd vring vss vin clk ring_clk s0 s1 s2 s3 s4 core
 
 * The ring's n-well holds only the ring PMOS and their dummies. The kit has no plain n-well to
 * substrate junction model, so the outer junction of its isolation box stands in, sized to the
-* estimated drawn well (12 um x 3 um).
-xwell vin vss ddnwpsub w=12u l=3u
+* drawn well (14.2 um x 2.71 um, layout/ring.tcl).
+xwell vin vss ddnwpsub w=14.2u l=2.71u
 
 * INPUT FILTER
 * 1 pF against the 50 kOhm source gives 50 ns and soaks up the ring's kickback onto the well.

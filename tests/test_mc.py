@@ -79,3 +79,27 @@ def test_missing_run_fails(tmp_path):
 def test_run_without_samples_fails(tmp_path):
     (tmp_path / "spec" / "ring" / "tt").mkdir(parents=True)
     assert mc.main([str(tmp_path / "spec"), "ring"]) == 1
+
+
+def converter_log(error):
+    figures = {"phase_error_max": error, "count_error_pct": 0.01, "ring_mhz": 88.7,
+               "supply_ua": 29.5, "vring_ripple_mv": 1.0}
+    return "".join(f"{name} = {value:.10e}\n" for name, value in figures.items())
+
+
+@pytest.mark.parametrize("errors", [(1, 4), (4, 1)])
+def test_converter_phase_tracking_miss_is_listed(tmp_path, capsys, errors):
+    ring = make_run(tmp_path / "ring", {1: ring_log(0.70)})
+    converter = make_run(tmp_path / "converter", {1: converter_log(errors[0]), 2: converter_log(errors[1])},
+                         bench="converter")
+    assert mc.main([str(ring), "ring", "--converter", str(converter)]) == 0
+    text = capsys.readouterr().out
+    assert "### converter" in text
+    row = next(line for line in text.splitlines() if line.startswith("| phase_error_max"))
+    miss = 2 if errors[1] == 4 else 1
+    assert row.rstrip(" |").endswith(f"| {miss}")
+
+
+def test_converter_folder_missing_fails(tmp_path):
+    make_run(tmp_path / "ring", {1: ring_log(0.70)})
+    assert mc.main([str(tmp_path / "ring" / "spec"), "ring", "--converter", str(tmp_path / "none")]) == 1

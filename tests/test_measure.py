@@ -225,3 +225,36 @@ def test_main_prints_figures(tmp_path, capsys):
                          "--samples", "20"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert any(line.startswith("count_error_pct = ") for line in lines)
+
+
+# START-UP WITH A LATE REFERENCE
+
+def startup_vref_record(arrival):
+    """The reference settles at arrival, the rail 300 ns later, the ring runs from 500 ns later."""
+    duration = arrival + 1.5e-6
+    time, phases, _ = ring_record(100e6, duration, start=arrival + 500e-9)
+    return {
+        "time": time,
+        "reference": np.clip((time - arrival + 100e-9) / 100e-9, 0, 1) * VREF,
+        "vring": np.clip((time - arrival) / 300e-9, 0, 1) * VREF,
+        "vbn": np.minimum(time / 100e-9, 1.0) * 0.5,
+        "p0": phases[0],
+    }
+
+
+@pytest.mark.parametrize("arrival", [0.2e-6, 1.0e-6])
+def test_rail_is_counted_from_the_reference(arrival):
+    figures = measure.startup_vref_figures(startup_vref_record(arrival), VREF)
+    assert figures["vref_settle_us"] == pytest.approx(arrival * 1e6 - 0.002, abs=0.003)
+    assert figures["rail_settle_us"] == pytest.approx(arrival * 1e6 + 0.294, abs=0.003)
+    assert figures["rail_after_vref_us"] == pytest.approx(0.296, abs=0.005)
+    # the first rise has no fall before it, so the onset is the second, one period on
+    assert figures["osc_start_us"] == pytest.approx(arrival * 1e6 + 0.51, abs=0.002)
+
+
+def test_startup_vref_without_reference_column_fails(tmp_path):
+    record = startup_vref_record(0.2e-6)
+    del record["reference"]
+    path = tmp_path / "startup_vref.dat"
+    write_wrdata(path, record)
+    assert measure.main(["startup_vref", "--waveforms", str(path), "--vdd", "1.2", "--vref", "0.75"]) == 1

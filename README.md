@@ -23,28 +23,36 @@ datasheet is doc/datasheet.md.
 | well-tuned ring | `cells/ring.sch` | vring vss well p0 p1 p2 p3 p4 |
 | level shifter | `cells/level_shifter.sch` | vdd vring vss in out outb |
 | phase sampler | `cells/sampler.sch` | vdd vss clk inp inn q qb |
-| core | `netlist/core.spice`, `layout/core.tcl` | vdd vddd vring vss well clk ring_clk s0 s1 s2 s3 s4 |
-| converter, analog part | `netlist/viswell.spice` | vdd vddd vss vin vref clk ring_clk s0 s1 s2 s3 s4 |
+| phase load dummy | `cells/pin_load.sch` | in vdd vss |
+| core | `netlist/core.spice`, `layout/core.tcl` | vdd vring vss well clk ring_clk s0 s1 s2 s3 s4 |
+| converter, analog part | `netlist/viswell.spice` | vdd vss vin vref clk ring_clk s0 s1 s2 s3 s4 |
 | logic | `rtl/viswell_logic.sv`, `rtl/sinc2_decimator.sv` | clk rst_n ring_clk sample[4:0] -> phase count valid word word_valid |
 | real-number model | `model/viswell_model.sv` | clk vin -> ring_clk sample count word word_valid |
 
-The ring, the level shifter, the sampler and the core's top level are drawn by the Magic Tcl
-scripts in `layout/`, each checked alone by its configuration in `signoff/` (DRC, LVS,
-capacitance extraction and one row of its own). The core places the ring, the five shifters, the
-five samplers and the five kit delay cells with equal phase wires, and every bench that holds the
-core simulates it from its extraction, wires between the cells included. Bias and ldo stay
-schematic.
+The ring, the level shifter, the sampler, the phase load dummy and the core's top level are
+drawn by the Magic Tcl scripts in `layout/`, each checked alone by its configuration in
+`signoff/` (DRC, LVS, capacitance extraction and one row of its own). The core places the ring,
+the five shifters, the five samplers, the kit delay cell that makes the counter clock from o0 and
+four dummies on o1 to o4, with equal phase wires. Every bench that holds the core simulates it
+from its extraction, wires between the cells included. Bias and ldo stay schematic. signoff runs
+no antenna rules on the drawn cells (its DRC note says so), and the project has no antenna check
+of its own.
 
 | cell | size | own row, extracted |
 |---|---|---|
 | ring | 15.9 x 5.9 um | free-running frequency at mid-scale, 60 to 150 MHz |
 | level shifter | 2.8 x 8.65 um | delay in to out on the slower edge, at most 1 ns |
 | sampler | 14.0 x 9.65 um | decision 10 mV past its threshold, at most 2 ns |
-| core | 85.1 x 59.6 um | ring frequency at mid-scale with its real loads, 60 to 150 MHz |
+| phase load dummy | 0.96 x 3.78 um | input charge up to mid-swing over the kit delay cell's, 0.8 to 1.25 |
+| core | 83.1 x 59.6 um | ring frequency at mid-scale with its real loads, 60 to 150 MHz |
 
 The regulator's feedback input `fb` is its own port so that the regulator bench can break the loop
-at a gate. The converter ties it to vring. `vddd` feeds the kit cells that stand for the logic's
-input pins, so the analog supply current excludes them.
+at a gate. The converter ties it to vring.
+
+Every analog block and the core's kit cells run from vdd, so the supply row counts them all. Two
+currents stay out of it: the logic's input pins (clk, rst_n, ring_clk and s0 to s4), which are
+d_cosim bridges with no load in the benches, and the sample clock's kit inverter, which stands for
+the chip's clock driver and has a bench supply of its own (vdd_clock).
 
 ## Results
 
@@ -145,8 +153,11 @@ make sim CORNER=tt VIN=0.825   # whole converter, 100 sample clocks, DC input (C
 make check                     # the test command, below
 make layout extract            # GDS under build/layout, each drawn cell signed off alone, the
                                # ring and leakage benches on the extracted core
-make mc                        # 100 mismatch samples of the ring and sampler benches at tt
-make crossings                 # the crossing corners of sim/crossings.toml
+make mc                        # 100 mismatch samples of the ring and sampler benches at tt,
+                               # and 5 of the whole converter
+make crossings                 # the crossing corners of sim/crossings.toml, and start-up
+                               # with vref before or after the supply
+make split                     # where the supply current goes, at tt, ss and ff
 make model                     # the model bench at tt, ss and ff, and the model against the core
 make linearity                 # a 2200-word ramp on each corner's model, INL to doc/linearity.md
 make decim-flow                # the logic through the kit's stock OpenROAD flow, with its report
@@ -159,7 +170,9 @@ of the latch-up rule LU.b and the wide-line spacing rules on the drawn GDS (`lay
 `signoff run` on each drawn cell's configuration and `signoff run signoff/viswell.toml`. It runs
 every part and fails at the end if any failed. CI runs `.ci/run`, which installs what the project
 uses, runs `make check` and prints `signoff/pending`. `make mc` writes its tables to
-`doc/mismatch.md`, and `doc/crossings.md` records the crossings.
+`doc/mismatch.md`, and `doc/crossings.md` records the crossings. Every target builds what it
+simulates and prints how long its run will take before it starts, and `tests/test_make.py`
+dry-runs each command above in a copy of the sources without `build/` to show it.
 
 ## Tools
 

@@ -111,6 +111,21 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
   input pair and the output inverters arrived together and were not measured apart. The ring and
   regulator benches also grew slower (Benches).
 
+## Supply current
+
+- **Supply row left out the core's kit cells.** The five kit delay cells in the drawn core ran
+  from a port of their own, vddd, that the converter bench fed from a separate source, so the
+  supply row (26.96 uA at tt in the whole spec run of 35c7bc2) counted none of their current.
+  Four of them drove nothing and only matched the loads on o1 to o4, yet switched at the ring rate,
+  about 3.2 uA each at tt. The cells now run from vdd and the core has no vddd port. The dummies
+  are a cell of our own, pin_load (Layout), which presents the gate load and switches nothing. The
+  sample clock's kit inverter keeps a bench supply of its own, because it stands for the chip's
+  clock driver.
+- **Counter clock kept on its delay cell.** The counter clock's sg13g2_dlygate4sd3_1 stays, and
+  counts in the row at 3.3 uA at tt (split bench), because a 50 ps buffer there decoded one
+  sample in 100 a ring cycle high at ff (Logic). The smaller dlygate4sd1_1 has not been tried
+  with phase_tracking at ff.
+
 ## Logic
 
 - **Wrong first count with a slow ring.** A reset synchroniser on the ring-clock side held the
@@ -364,8 +379,27 @@ that adds the model, with the extracted core. Their logs are not kept.
   85 C, and tightening reltol to 1e-5 alone still gave 0.6 nA. Runs with 20 ps steps read
   20 to 40 pA with either sign, so the error is the integration of the well's kickback charge.
   The leakage bench holds the step to 20 ps over three input points.
+- **make sim failed on a fresh clone.** The target built the netlists and the co-simulation
+  library but not the layouts that the converter bench simulates since the core was drawn, so
+  every row ended with "there is no file build/layout/core.gds". The target now builds the
+  layouts too, and every target says how long its run takes. tests/test_make.py dry-runs each
+  command of the README in a copy of the sources without build/ and fails when a simulation comes
+  before the build of a file that the configurations or decks read, or without a word on its
+  time. On the Makefile of f840ce7 it fails make sim on the layouts and seven more commands on
+  the time.
+- **Well junction smaller than the drawn well.** The decks sized the well's junction stand-in
+  at 12 x 3 um, the plan's estimate. The ring's n-well is drawn 14.2 x 2.71 um (layout/ring.tcl),
+  and every deck now uses that.
 
 ## Layout
+
+- **Own rule tests blind to four mutations.** tests/test_rules.py still passed with the Metal2 to
+  Metal5 width threshold cut from 0.39 to 0.3 um, with wrong layer numbers for Metal3 to Metal5,
+  with the 0.6 um space beside lines past 10 um cut to 0.4 um on Metal2 to 5, and with p+ inside
+  an n-well counted as a substrate tie, because the tests took their layer numbers from rules.py
+  itself and had no case at the thresholds. They now draw on the kit's layer map, check which
+  rule fails, and have a failing and a passing case for each rule group. Each mutation, applied to
+  a copy of rules.py, fails 1 to 12 of the 67 cases; rules.py itself was right.
 
 - **Ring at 55 MHz after drawing.** A first floorplan ran every phase on its own Metal2 track
   along the whole row, which put 2.3 fF of coupling between consecutive phases, and these switch
@@ -394,6 +428,18 @@ that adds the model, with the extracted core. Their logs are not kept.
   (`signoff run signoff/core.toml`, extracted). The shifters' own bench still loaded each output
   with 4 fF, so the shifter was resized (Level shifter and sampler, Level shifter too slow under
   the drawn core's load).
+- **Phase load dummy sized for the wrong charge.** A first pin_load with the A pin's own pair
+  (0.42/0.13 um) drew 0.59 of the delay cell's input charge, because the A pin also charges the
+  cell's first inner node through gate-drain overlap and 0.38 fF of kit wiring. Doubled to 0.84 um
+  it matched the whole charge (0.99 to 1.03), but in the level shifter's bench with the extracted
+  shifter, sampler and wire it added 4.0 to 9.3 ps to the shifter's delay against the delay cell,
+  and the 0.42 um pair took 1.0 to 2.0 ps off (scratch runs outside the project). The inner node
+  moves after the input passes mid-swing, so the delay follows the charge up to mid-swing. The
+  cell's row now compares that charge, and a 0.5 um pair reads 0.94 to 0.99 of the delay cell's at
+  tt, ss and ff (`signoff run signoff/pin_load.toml`).
+- **pin_load's substrate tap against its NMOS.** With the 0.84 um pair the NMOS had to clear the
+  p+ tap by 0.33 um (pSD.j), and moving it up broke the Metal1 space to the in pad. The tap sits
+  0.07 um lower than the kit cells' own.
 - **Magic's box left in a generated device cell.** In batch mode, after the device cells are
   made, Magic kept its box in the last one, and getcell placed nothing. The scripts load the
   top cell and reset the box before placing.
