@@ -35,7 +35,10 @@ set wr_vecnames
 save clk valid phase count i(vdd) v(xdut.vring) v(xdut.vbn)
 + v(xdut.xcore.p0) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.p3) v(xdut.xcore.p4)
 let tstop = tclock + 10.8u
-tran 200p $&tstop
+* The step is capped at 100 ps, as in the ring, regulator and start-up benches. Without the cap
+* the tt run stopped with "timestep too small" in the well diode at 11.780 us, on every rerun of
+* the same deck (design notes, Benches).
+tran 200p $&tstop 0 100p
 
 * SUPPLY AND RIPPLE
 * Over the sample clocks only: from the first sampler edge to the end.

@@ -165,3 +165,91 @@ found D3 and the drawn core D4. Each row names the run that now covers the case.
        Level shifter and sampler).
      - ``signoff/level_shifter.toml``, row shift_delay at tt, ss and ff in ``make check``, and
        ``signoff/core.toml``, row core_ring_frequency on the drawn core.
+
+Whole analog current
+--------------------
+
+A review of the converter at f840ce7, with the whole CI run green, measured the analog current
+block by block and tried the README's commands on a fresh clone. Its findings W1 to W6 and the
+case P4 of the second plan's review are below. The failing cases were measured or read at
+f840ce7; the fixes and the runs that cover them are this project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The supply row left out about 16 uA drawn inside the drawn core: the five kit delay
+       cells ran from vddd, which the converter bench fed apart from vdd, and four of them only
+       matched the phase loads yet switched at the ring rate, about 3.2 uA each at tt. Counted,
+       the row read about 42.8 uA against 30.
+     - serious
+     - The core's kit cells run from vdd and the core has no vddd port. The dummies on o1 to o4
+       are pin_load, a 0.5/0.13 um gate pair with nothing behind it, whose input charge up to
+       mid-swing is 0.94 to 0.99 of the delay cell's (its own row, pin_load_match). The counter
+       clock keeps its delay cell (P4). Only the logic's input pins and the sample clock's
+       driver stay out of the row. SUPPLY_TT
+     - ``converter`` bench, row supply_current at tt; ``split`` bench (``make split``).
+   * - W2
+     - No bench showed where the analog current goes, so the shifters' share (18.8 of 26.8 uA on
+       vdd) was found by hand.
+     - serious for the power aim
+     - The ``split`` bench feeds every block's supply terminals of the extracted core from a
+       source of its own and prints the reference, the OTA, the ring, the shifters' input
+       inverters, the shifters, the samplers, the counter-clock delay cell and the dummies at
+       mid-scale and 0.55 V, with a check that they add up to the supply within 1%. At tt and
+       mid-scale the shifters draw 17.1 of 29.8 uA and the dummies nothing (``make split`` at
+       08aed73, extracted core).
+     - ``make split`` at tt, ss and ff, recorded in the README and the datasheet.
+   * - W3
+     - phase_tracking was never simulated under mismatch, while the phases' delays spread by
+       51 to 314 ps over 100 mismatch samples of the ring bench.
+     - serious if phases mistrack
+     - ``make mc`` runs the whole converter for five fixed-seed mismatch samples at tt and
+       records phase_tracking for each. MC_RESULT
+     - ``make mc`` (doc/mismatch.md).
+   * - W4
+     - The converter bench ramps vref with the supply, so startup_rail reads the moment vref
+       passes 0.735 V, not the regulator's own start-up.
+     - minor
+     - The ``startup_vref`` bench of ``make crossings`` starts with vref in place before the
+       supply ramps, and with vref arriving in 1 us from 3 us, after the supply. VREF_RESULT
+     - ``make crossings`` (doc/crossings.md).
+   * - W5
+     - ``make sim CORNER=tt`` on a fresh clone ended with "there is no file
+       build/layout/core.gds" for every row, and after ``make layout`` it ran for 15 minutes
+       with no word.
+     - serious for users
+     - Every target builds what it simulates and prints how long its run takes before it
+       starts.
+     - tests/test_make.py dry-runs each command of the README in a copy of the sources
+       without build/; on the Makefile of f840ce7 it fails make sim on the layouts and seven
+       more commands on the missing time.
+   * - W6
+     - The well junction stand-in was sized 12 x 3 um against a drawn well of 14.2 x 2.71 um.
+       tests/test_rules.py passed with four separate mutations of layout/rules.py. The ring
+       cell's row comment claimed that one phase loaded twice over or left unloaded fails,
+       and 6 fF on p0 alone reads 63.7 MHz at ss. The README did not say that no antenna rule
+       runs on the drawn cells.
+     - minor
+     - The decks take 14.2 x 2.71 um. The rule tests take the kit's layer numbers and have a
+       failing and a passing case for each rule group. The comment says what the bounds catch
+       (all five phases at 6 fF or unloaded) and what they do not. The README says that signoff
+       runs no antenna rules on the drawn cells and that the project has none of its own.
+     - pytest (tests/test_rules.py: each mutation, applied to a copy, fails 1 to 12 cases);
+       the ring_cell bench on copies of its deck (``signoff sim`` of signoff/ring.toml).
+   * - P4
+     - A 0.5 uA budget for the core's delay cells leaves only an inverter for the counter
+       clock's delay, and a 50 ps buffer there decoded one sample in 100 a ring cycle high at
+       ff (phase_tracking 10 against 2).
+     - serious
+     - The counter clock keeps its kit delay cell (sg13g2_dlygate4sd3_1, 3.3 uA at tt and
+       mid-scale in the ``split`` bench), counted in the row. The smaller dlygate4sd1_1 is not
+       used until phase_tracking holds with it at ff, which has not been run.
+     - ``converter`` bench at ff, row phase_tracking (2 transitions in the whole spec run of
+       08aed73's tree); ``split`` bench.

@@ -379,6 +379,15 @@ that adds the model, with the extracted core. Their logs are not kept.
   85 C, and tightening reltol to 1e-5 alone still gave 0.6 nA. Runs with 20 ps steps read
   20 to 40 pA with either sign, so the error is the integration of the well's kickback charge.
   The leakage bench holds the step to 20 ps over three input points.
+- **Converter stopped at tt with the pin_load core.** In the whole spec run of the tree that
+  became 08aed73, the tt converter deck stopped with "timestep too small" at 11.7797 us, ngspice
+  naming the well diode, after 89,098 time points of about 130 ps on average, and a rerun of the
+  same deck stopped at the same point. This is the stop that the ring, regulator and start-up
+  benches had met across level shifter flips, and the converter was the last transient bench
+  without their 100 ps cap. With only the cap added, the same deck ran to its end in 816
+  CPU-seconds against about 670 for the stopped run scaled to full length, and read 29.77 uA,
+  phase_tracking 1 and a count error of 0.004%. The transfer bench, which has no cap, finished
+  in that run.
 - **make sim failed on a fresh clone.** The target built the netlists and the co-simulation
   library but not the layouts that the converter bench simulates since the core was drawn, so
   every row ended with "there is no file build/layout/core.gds". The target now builds the
