@@ -39,7 +39,7 @@ layout: $(GDS)
 # The core places the three drawn cells from their GDS.
 build/layout/core.gds: $(filter-out build/layout/core.gds,$(GDS))
 
-build/layout/%.gds: layout/%.tcl layout/vias.tcl
+build/layout/%.gds: layout/%.tcl layout/vias.tcl layout/leaf.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 

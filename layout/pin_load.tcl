@@ -1,18 +1,4 @@
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
-}
-
-proc place {cell x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-}
+source [file join [file dirname [file normalize [info script]]] leaf.tcl]
 
 # DEVICES
 # 0.5/0.13 um: the A pin's charge up to mid-swing, which also counts its first inner node

@@ -1,18 +1,4 @@
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
-}
-
-proc place {cell x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-}
+source [file join [file dirname [file normalize [info script]]] leaf.tcl]
 
 # DEVICES
 set pmos [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.42 l 0.9 nf 1 m 1 \

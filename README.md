@@ -57,54 +57,78 @@ the chip's clock driver and has a bench supply of its own (vdd_clock).
 ## Results
 
 The figures below come from one whole spec run, `signoff run signoff/viswell.toml --only spec -j 6`
-on a clean clone of commit 35c7bc2 (2026-12-26), six runs side by side, except the ring and
-regulator rows. The ring, level shifters, samplers and the wires between them are simulated from
-the drawn core's capacitance extraction, and bias and ldo from the schematic. In that run
-mismatch sample 10 of the ring bench stopped with "timestep too small" at 0.397 us, and the ring
-bench now caps its step at 100 ps (commit 4feee66). The ring and regulator benches then moved to
-trapezoidal integration for their CPU lines (design notes, Benches), so their rows come from
-`signoff sim signoff/viswell.toml ring regulator --corner tt,ss,ff --samples 20` on the tree of
-commit d1a6e67, in which every deck finished. The CI run of d1a6e67 repeated every row and met
-each one (16 of the 23 items of its spec check; the other 7 are the rows not built yet), with
-the same ring and regulator figures. The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow
-resistors and capacitors) and ff (1.32 V, 85 C, fast resistors and capacitors). Every figure is from transistors (schematic plus extracted core);
-none is from the model.
+on the tree of commit 08aed73 (2026-12-26), six runs side by side, except the converter at tt. In
+that run the tt converter deck stopped with "timestep too small" at 11.78 us, and the converter
+bench now caps its step at 100 ps (commit b45594a, design notes, Benches). Its tt figures come
+from the same deck with only the cap added, run with ngspice alone. The ring, level shifters,
+samplers, the counter-clock delay cell, the four phase load dummies and the wires between them
+are simulated from the drawn core's capacitance extraction, and bias and ldo from the schematic.
+The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow resistors and capacitors) and ff
+(1.32 V, 85 C, fast resistors and capacitors). Every figure is from transistors (schematic plus
+extracted core); none is from the model.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | tuning_span | at most 0.88 | 0.695 | 0.655 | 0.731 | ring |
 | tuning_monotonic | 1 | 1 | 1 | 1 | ring |
-| tuning_span_mismatch | at most 0.88 in 20 samples at tt | 0.693 to 0.700 (also 0.652 to 0.662 at ss and 0.730 to 0.734 at ff) | | | ring |
-| tuning_monotonic_mismatch | 1 in 20 samples at tt | 1 in all 20 (and at ss and ff) | | | ring |
-| input_current, 85 C | at most 5 nA | 0.094 nA | 0.066 nA | 0.091 nA | leakage |
-| supply_current | at most 30 uA, tt | 26.96 uA | | | converter |
+| tuning_span_mismatch | at most 0.88 in 20 samples at tt | 0.693 to 0.700 | | | ring |
+| tuning_monotonic_mismatch | 1 in 20 samples at tt | 1 in all 20 | | | ring |
+| input_current, 85 C | at most 5 nA | 0.072 nA | 0.050 nA | 0.099 nA | leakage |
+| supply_current | at most 30 uA, tt | 29.77 uA | | | converter |
 | regulator_phase_margin | at least 50 deg | 70.5 deg | 75.6 deg | 65.1 deg | regulator |
 | startup_rail | at most 10 us | 1.94 us | 1.98 us | 1.94 us | converter |
 | startup_oscillation | at most 10 us | 1.81 us | 1.92 us | 1.65 us | converter |
 | startup_reference | at most 10 us | 1.68 us | 1.64 us | 1.77 us | converter |
-| conversion | at most 1% | 0.004% | 0.006% | 0.004% | converter |
+| conversion | at most 1% | 0.004% | 0.017% | 0.013% | converter |
 | conversion_typical | at most 0.88, tt | 0.699 | | | transfer |
 | phase_tracking (project row) | at most 2 transitions | 1 | 1 | 2 | converter |
-| rail_ripple (project row) | at most 5 mV | 0.99 mV | 0.77 mV | 1.36 mV | converter |
-| sampler_offset (project row) | at most 50 mV in 20 samples at tt | 0.1 to 12.3 mV, sigma 7.0 mV | | | sampler |
+| rail_ripple (project row) | at most 5 mV | 0.96 mV | 0.77 mV | 1.40 mV | converter |
+| sampler_offset (project row) | at most 50 mV in 20 samples at tt | 0.1 to 12.3 mV, sigma 7.2 mV | | | sampler |
 | sampler_decision (project row) | at most 2 ns in 20 samples at tt | 0.68 to 0.72 ns | | | sampler |
 
-Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 105.7 and 73.4 MHz, ss
-79.7 and 52.2, ff 140.0 and 102.3) and at mid-scale in the converter (88.7, 65.0 and 120.5 MHz),
-the local slope at 1.1 V (49.9, 42.9 and 57.9 MHz/V, where the gain row needs 10), the delay from
-a ring phase to its shifter's output and the spread of the five (843 and 35 ps at tt, 1214 and
-71 at ss, 687 and 44 at ff), the overshoot after a 10 mV vref step (tt 0.92%, ss 0.13%, ff
-3.5%), the supply current at ss and ff (17.0 and 48.0 uA) and the mean count per sample in the
-transfer bench (106.1, 88.7 and 74.1 at 0.55, 0.825 and 1.1 V). The supply current at tt rose from 15.6 uA (estimated wires, CI run of
-2e1b2d2) to 27.0 uA with the drawn core's wiring, the larger sampler input pair and the
-shifters' output inverters, which were not measured apart (design notes, Level shifter and
-sampler). The drawn cells' own rows, extracted, from `signoff run` of their configurations in
-the CI run of 2478bcc: the shifter's slower edge 481, 822 and 335 ps (at most 1 ns) and the
-core's ring at mid-scale 88.1, 64.8 and 119.3 MHz (60 to 150 MHz) at tt, ss and ff.
-The mismatch run of
-`make mc` is in doc/mismatch.md (at 4feee66) and the crossings in doc/crossings.md (at 35c7bc2,
-the start-up runs at 62d503d), both extracted and both made while the ring and regulator
-benches still ran gear at reltol 1e-3.
+The supply current at tt meets its 30 uA by 0.23 uA only. It counts every block and the core's
+kit cells, where the figure of 26.96 uA of earlier runs left out the five delay cells on their
+own supply (design notes, Supply current). The split below shows where it goes.
+
+Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 105.7 and 73.5 MHz, ss
+79.7 and 52.2, ff 140.0 and 102.3) and at mid-scale in the converter (88.8, 65.0 and 120.5 MHz),
+the local slope at 1.1 V (49.8, 43.0 and 57.7 MHz/V, where the gain row needs 10), the delay from
+a ring phase to its shifter's output and the spread of the five (842 and 37 ps at tt, 1215 and
+69 at ss, 685 and 43 at ff), the overshoot after a 10 mV vref step (tt 0.92%, ss 0.13%, ff
+3.5%), the supply current at ss and ff (18.84 and 53.32 uA) and the mean count per sample in the
+transfer bench (106.1, 88.7 and 74.1 at 0.55, 0.825 and 1.1 V). The drawn cells' own rows,
+extracted, from `signoff run` of their configurations on the tree of 08aed73: the core's ring at
+mid-scale 88.1, 64.8 and 119.3 MHz (60 to 150 MHz) and the phase load dummy's charge up to
+mid-swing 0.97, 0.99 and 0.94 of the delay cell's (0.8 to 1.25) at tt, ss and ff. The level
+shifter's row, whose bench did not change, read 481, 822 and 335 ps on its slower edge (at most
+1 ns) in the CI run of 2478bcc. The mismatch run of `make mc` is in doc/mismatch.md and the
+crossings in doc/crossings.md, both extracted.
+
+### Supply current by block
+
+`make split` (the `split` bench) feeds the drain, source and bulk of every device of the
+extracted core that sits on vdd or vring from a source of its own, block by block, and reads
+the reference and the regulator the same way. It starts from a settled rail and reference,
+averages over ten sample clocks and fails if the items miss the supply's own current by more
+than 1% (they agree within 0.001%). The figures are from `make split` at commit 08aed73, in uA,
+at mid-scale (0.825 V) and at 0.55 V, where the ring is fastest.
+
+| block | tt | tt, 0.55 V | ss | ss, 0.55 V | ff | ff, 0.55 V |
+|---|---|---|---|---|---|---|
+| reference | 2.13 | 2.13 | 1.09 | 1.09 | 4.60 | 4.60 |
+| OTA | 1.12 | 1.12 | 0.56 | 0.56 | 2.44 | 2.44 |
+| ring, from vring | 3.39 | 4.18 | 2.36 | 2.98 | 4.96 | 6.00 |
+| level shifters' input inverters, from vring | 0.77 | 0.92 | 0.58 | 0.71 | 1.34 | 1.50 |
+| level shifters, from vdd | 17.10 | 20.30 | 10.36 | 12.73 | 31.14 | 35.52 |
+| samplers at 10 MHz | 1.92 | 2.13 | 1.90 | 1.55 | 2.31 | 2.36 |
+| counter-clock delay cell | 3.31 | 3.97 | 2.04 | 2.49 | 5.65 | 6.69 |
+| four phase load dummies | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| total from the 1.2 V supply | 29.76 | 34.77 | 18.88 | 22.10 | 52.45 | 59.13 |
+| ring frequency (MHz) | 88.8 | 106.2 | 65.0 | 79.7 | 120.7 | 141.3 |
+
+The level shifters take 57% of the total at tt. The converter bench, which averages over its own
+100 sample clocks after a supply ramp, reads 29.77 uA at tt against the split's 29.76 and 18.84
+at ss against 18.88, but 53.32 at ff against 52.45. That difference of 1.7% was not traced.
 
 ### Model, logic and flow
 

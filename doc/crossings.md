@@ -67,3 +67,28 @@ estimated (about 2 uA at 85 C), and it stops when the input enters its range. Th
 running with the well near 0 V, at up to 199.7 MHz (ff_slow_rc), at the 200 MHz to which the
 ring is held in range for the 250 MHz counter. The datasheet must state that the input is
 applied with the supply or after it, and that up to 1.4 uA leaves the input until it does.
+
+## Start-up with vref before or after the supply
+
+The converter bench ramps vref with the supply, so its startup_rail reads the moment vref itself
+passes 0.735 V. The `startup_vref` bench takes the two other orders: vref at 0.75 V before the
+supply ramps (vref_late = 0), and vref ramping in 1 us from 3 us, after the supply has settled
+at 2 us (vref_late = 1). Times are from the start of the supply ramp, with the input at 0.825 V
+and the sample clock from 2.5 us. The runs come from `signoff sim sim/crossings.toml startup_vref
+--corner tt,ss,ff --at vref_late=0,1`, the step of `make crossings` that runs it, on the tree of
+commit 08aed73 (schematic bias and ldo, extracted core). Every run finished.
+
+| corner | vref | rail within 2% | rail after vref settles | ring oscillating | reference within 5% |
+|---|---|---|---|---|---|
+| tt | before | 2.08 us | | 1.40 us | 1.68 us |
+| tt | after | 4.15 us | 0.17 us | 4.09 us | 1.68 us |
+| ss | before | 1.92 us | | 1.96 us | 1.64 us |
+| ss | after | 4.81 us | 0.82 us | 4.64 us | 1.64 us |
+| ff | before | 2.04 us | | 1.02 us | 1.77 us |
+| ff | after | 4.02 us | 0.04 us | 3.89 us | 1.77 us |
+
+vref settles within 2% at 3.98 us in the late runs. With vref in place early, the rail follows
+the supply up and the ring starts before the ramp ends (1.02 to 1.96 us). The rail is within 2%
+at 1.92 to 2.08 us, against 1.94 to 1.98 us in the converter bench, where vref rises with the
+supply. With vref late, the rail follows it within 0.82 us at the slowest corner (ss). Every
+start-up row holds in both orders with a wide margin to its 10 us.

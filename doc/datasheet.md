@@ -19,8 +19,9 @@ so it falls as the input rises, and one code is one transition.
                                                                       clk 10 MHz ──> kit inverter ──> samplers, logic
 ```
 
-The drawn core holds the ring, the five level shifters, the five samplers and the five kit delay
-cells (85.1 x 59.6 um). The current reference and the regulator are schematic. The logic is
+The drawn core holds the ring, the five level shifters, the five samplers, the kit delay cell
+that makes the counter clock and four phase load dummies (83.1 x 59.6 um). The current reference
+and the regulator are schematic. The logic is
 synthesised from `rtl/` by the kit's stock OpenROAD flow.
 
 ![drawn core](img/core_layout.png)
@@ -29,8 +30,7 @@ synthesised from `rtl/` by the kit's stock OpenROAD flow.
 
 | pin | direction | function |
 |---|---|---|
-| vdd | supply | 1.2 V analog supply: reference, regulator, level shifters, samplers |
-| vddd | supply | 1.2 V supply of the kit delay cells between the level shifters and the logic |
+| vdd | supply | 1.2 V analog supply: reference, regulator, level shifters, samplers, counter-clock delay cell |
 | vss | supply | ground |
 | vin | analog in | input, 0.55 to 1.1 V, with a 1 pF cap_cmim to vss on chip |
 | vref | analog in | 0.75 V reference for the ring rail |
@@ -44,7 +44,7 @@ synthesised from `rtl/` by the kit's stock OpenROAD flow.
 
 | condition | min | typ | max | unit |
 |---|---|---|---|---|
-| supply vdd, vddd | 1.08 | 1.2 | 1.32 | V |
+| supply vdd | 1.08 | 1.2 | 1.32 | V |
 | temperature | -20 | 27 | 85 | C |
 | input vin | 0.55 | | 1.1 | V |
 | input source resistance | | 50 | | kOhm |
@@ -57,6 +57,10 @@ The input must be applied with the supply or after it. With the rail up and the 
 leaves the input at ff and 85 C (0.27 uA at tt). The ring then runs at up to 200 MHz. Once the
 input steps into its range, the ring settles within 1% in 239 to 418 ns and no current remains
 (`startup` bench of `make crossings`, schematic plus extracted core, at commit 62d503d).
+vref may come up before the supply or after it. Arriving in 1 us after the supply has settled,
+it is followed by the rail within 0.82 us at ss, and with vref present before the supply ramp
+the rail is within 2% by 2.08 us (`startup_vref` bench of `make crossings` at commit 08aed73,
+doc/crossings.md).
 
 ## Electrical characteristics
 
@@ -69,9 +73,9 @@ tables. The runs are listed below the table.
 
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
-| ring frequency at 0.55 V | 79.7 | 105.7 | 140.0 | MHz | extracted | A |
-| ring frequency at 1.1 V | 52.2 | 73.4 | 102.3 | MHz | extracted | A |
-| tuning ratio f(1.1 V) / f(0.55 V) | 0.655 | 0.695 | 0.731 | | extracted | A |
+| ring frequency at 0.55 V | 79.7 | 105.7 | 140.0 | MHz | extracted | B |
+| ring frequency at 1.1 V | 52.2 | 73.5 | 102.3 | MHz | extracted | B |
+| tuning ratio f(1.1 V) / f(0.55 V) | 0.655 | 0.695 | 0.731 | | extracted | B |
 | tuning ratio over 100 mismatch samples, tt | 0.691 | 0.695 | 0.698 | | extracted | E |
 | word at 0.55 V | 79,642 | 105,694 | 139,985 | codes | model | C |
 | word at 1.1 V | 52,178 | 73,422 | 102,304 | codes | model | C |
@@ -81,19 +85,22 @@ tables. The runs are listed below the table.
 | error after trim at 1.1 V | -1.36 | -1.32 | -1.23 | % FS | model | D |
 | code noise at DC, estimate | 4.72 | 5.40 | 7.45 | LSB12 | model | C |
 | model against core, mean count at 0.55, 0.8, 1.1 V | | | 0.30 | % | model, extracted | C |
-| conversion error, mean count against the ring | | 0.004 | 0.006 | % | extracted | B |
-| input current, 85 C | 0.066 | 0.094 | 0.094 | nA | extracted | B |
-| supply current, mid-scale, logic excluded | 17.0 | 26.96 | 48.0 | uA | extracted | B |
-| ring rail ripple | 0.77 | 0.99 | 1.36 | mV | extracted | B |
-| regulator phase margin, ring running | 65.1 | 70.5 | 75.6 | deg | schematic | A |
+| conversion error, mean count against the ring | | 0.004 | 0.017 | % | extracted | B |
+| input current, 85 C | 0.050 | 0.072 | 0.099 | nA | extracted | B |
+| supply current, mid-scale, logic excluded | 18.84 | 29.77 | 53.32 | uA | extracted | B |
+| supply current at 0.55 V, logic excluded | 22.10 | 34.77 | 59.13 | uA | extracted | G |
+| ring rail ripple | 0.77 | 0.96 | 1.40 | mV | extracted | B |
+| regulator phase margin, ring running | 65.1 | 70.5 | 75.6 | deg | schematic | B |
 | rail within 2% after a 2 us supply ramp | 1.94 | 1.94 | 1.98 | us | extracted | B |
 | ring oscillating after the ramp | 1.65 | 1.81 | 1.92 | us | extracted | B |
 | reference within 5% after the ramp | 1.64 | 1.68 | 1.77 | us | extracted | B |
 | sampler offset, 100 mismatch samples, tt | -18.7 | 3.5 | 30.0 | mV | extracted | E |
 | phase delay spread, 100 mismatch samples, tt | 51 | 164 | 314 | ps | extracted | E |
 
-The supply current is at each corner's own supply and temperature. The input current is the
-largest over the range at 85 C at each corner (0.091 nA at ff). The mismatch rows give least,
+The supply current is at each corner's own supply and temperature, and counts every analog
+block and the core's kit cells. Only the logic's input pins and the sample clock's driver stay
+out. At tt it meets the specification's 30 uA by 0.23 uA. The input current is the largest over
+the range at 85 C at each corner (0.099 nA at ff). The mismatch rows give least,
 mean and greatest. The code noise is the rms of 40 words at 0.55, 0.825 and 1.1 V, the worst of
 the three, in LSBs of a 12-bit word over the range (7.9 codes at tt). It comes from the ring's
 frequency noise, which ngspice cannot simulate in a running ring. The model carries it as
@@ -101,6 +108,27 @@ an estimate: the ring's own noise from .noise at its operating point, referred t
 the regulator's noise on vring times the ring's measured rail sensitivity (about 400 MHz/V). The
 ring's own flicker noise dominates, with about ten times the rail's power in the frequency. The
 code noise misses its stretch figure of 0.5 LSB12.
+
+## Supply current by block
+
+The `split` bench feeds every block's supply terminals from a source of its own, with the core
+from its extraction, and its items add up to the supply's current within 0.001% (run G, uA).
+
+| block | tt | tt, 0.55 V | ss | ff |
+|---|---|---|---|---|
+| reference | 2.13 | 2.13 | 1.09 | 4.60 |
+| OTA | 1.12 | 1.12 | 0.56 | 2.44 |
+| ring, from vring | 3.39 | 4.18 | 2.36 | 4.96 |
+| level shifters' input inverters, from vring | 0.77 | 0.92 | 0.58 | 1.34 |
+| level shifters, from vdd | 17.10 | 20.30 | 10.36 | 31.14 |
+| samplers at 10 MHz | 1.92 | 2.13 | 1.90 | 2.31 |
+| counter-clock delay cell | 3.31 | 3.97 | 2.04 | 5.65 |
+| four phase load dummies | 0.00 | 0.00 | 0.00 | 0.00 |
+| total | 29.76 | 34.77 | 18.88 | 52.45 |
+
+The ss and ff columns are at mid-scale. The level shifters carry most of the current, because
+each output swings 1.2 V at the ring rate into its wire and its sampler's input pair. The phase
+load dummies present the delay cell's gate load to o1 to o4 and never switch.
 
 ## Trim
 
@@ -150,12 +178,12 @@ over twenty times the analog power.
 
 | run | what | commit |
 |---|---|---|
-| A | `signoff sim signoff/viswell.toml ring regulator --corner tt,ss,ff --samples 20` | d1a6e67 |
-| B | whole spec run, `signoff run signoff/viswell.toml --only spec` on a clean clone | 35c7bc2 |
+| B | whole spec run, `signoff run signoff/viswell.toml --only spec`, the tt converter deck run again with the 100 ps step cap of b45594a | 08aed73 |
 | C | `make model`, the model bench at tt, ss and ff | cc34873 |
 | D | `make linearity`, 2200 words at each corner (doc/linearity.md) | cc34873 |
 | E | `make mc`, 100 samples at tt (doc/mismatch.md) | 4feee66 |
 | F | `signoff sim signoff/viswell.toml flow`, its report made again with reset held released | 32c81a7 |
+| G | `make split`, the split bench at tt, ss and ff | 08aed73 |
 
 The plots are made by `make plots` (doc/plots.py) from the model bench's tables (run C), the
 linearity ramp (run D), and the regulator and converter benches at tt and the drawn core's GDS
