@@ -36,7 +36,7 @@ $(COSIM): $(COSIM_RTL) sim/cosim/build.sh
 # LAYOUT
 layout: $(GDS)
 
-# The core places the three drawn cells from their GDS.
+# The core places the other drawn cells from their GDS.
 build/layout/core.gds: $(filter-out build/layout/core.gds,$(GDS))
 
 build/layout/%.gds: layout/%.tcl layout/vias.tcl layout/leaf.tcl
@@ -75,7 +75,7 @@ sim:
 	@python3 -c "import sys; v=float('$(VIN)'); sys.exit(0 if 0 <= v <= 1.32 else 1)" 2>/dev/null || \
 	  { echo "VIN=$(VIN) is outside the allowed 0 to 1.32 V (a number in volts)" >&2; exit 2; }
 	$(MAKE) all layout
-	@echo "make sim: one converter run at $(CORNER), about 16 minutes (20 at ff); signoff prints its figures at the end"
+	@echo "make sim: one converter run at $(CORNER), about 14 minutes (16 at ff); signoff prints its figures at the end"
 	signoff sim signoff/viswell.toml converter --corner $(CORNER) --at vin=$(VIN)
 
 # MISMATCH RUN
@@ -87,7 +87,7 @@ MC_SEED := 1
 MC_JOBS ?= 8
 
 mc: all layout
-	@echo "make mc: about 45 minutes on 8 cores, the converter samples (16 minutes each) last"
+	@echo "make mc: about 45 minutes on 8 cores, the converter samples (14 minutes each) last"
 	-signoff sim signoff/viswell.toml ring sampler --corner tt --samples $(MC_SAMPLES) \
 	  --seed $(MC_SEED) -j $(MC_JOBS) --out build/mc
 	-signoff sim signoff/viswell.toml converter --corner tt --samples $(MC_CONVERTER_SAMPLES) \

@@ -193,7 +193,8 @@ f840ce7; the fixes and the runs that cover them are this project's.
        are pin_load, a 0.5/0.13 um gate pair with nothing behind it, whose input charge up to
        mid-swing is 0.94 to 0.99 of the delay cell's (its own row, pin_load_match). The counter
        clock keeps its delay cell (P4). Only the logic's input pins and the sample clock's
-       driver stay out of the row. SUPPLY_TT
+       driver stay out of the row. The row reads 29.77 uA at tt, 0.23 uA inside its limit (converter
+       bench at tt with the step cap of b45594a, extracted core).
      - ``converter`` bench, row supply_current at tt; ``split`` bench (``make split``).
    * - W2
      - No bench showed where the analog current goes, so the shifters' share (18.8 of 26.8 uA on
@@ -218,7 +219,8 @@ f840ce7; the fixes and the runs that cover them are this project's.
        passes 0.735 V, not the regulator's own start-up.
      - minor
      - The ``startup_vref`` bench of ``make crossings`` starts with vref in place before the
-       supply ramps, and with vref arriving in 1 us from 3 us, after the supply. VREF_RESULT
+       supply ramps, and with vref arriving in 1 us from 3 us, after the supply. The rail is within 2% by 1.92 to 2.08 us with vref early, and within 0.04 to 0.82
+       us of vref's own settling with vref late (``make crossings`` step at 08aed73).
      - ``make crossings`` (doc/crossings.md).
    * - W5
      - ``make sim CORNER=tt`` on a fresh clone ended with "there is no file

@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -43,8 +44,6 @@ def readme_commands():
 
 def built_inputs():
     """Files under build/ that the configurations and decks read, each with the recipe line that makes it."""
-    import tomllib
-
     config = tomllib.loads((ROOT / "signoff" / "viswell.toml").read_text())
     paths = {config["library"]["schematic"].format(cell=cell) for cell in config["library"]["cells"]}
     for cell in config.get("cell", []):

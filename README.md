@@ -251,6 +251,14 @@ minutes, against 20 for its ff run in the CI run of 45e35ab. That CI run took 39
 spec check 26 and its planted faults 12; the CI run of d1a6e67, before the model, logic and flow
 benches, took 33.
 
+The whole spec run on the tree of 08aed73, six runs side by side, took 20 minutes, with the ring
+at 76, 76 and 104 seconds, the leakage bench at 92, 83 and 127, the regulator at 186, 155 and 200,
+the converter at 582 and 784 at ss and ff (its tt run stopped at 11.78 us after 551 seconds), the
+transfer bench at 359 and the ring's mismatch samples at 59 to 84. The converter's 100 ps step
+cap (commit b45594a) then took its tt deck to 816 CPU-seconds, run with ngspice beside four other
+jobs. Outside CI, the `split` bench takes 250 to 340 seconds a corner, the `startup_vref` runs
+about 550 each and the phase load dummy's own bench 5.
+
 ## Open items
 
 `signoff/pending` lists every row that is not met or not built yet, the open findings without a
