@@ -86,16 +86,18 @@ MC_CONVERTER_SAMPLES := 5
 MC_SEED := 1
 MC_JOBS ?= 8
 
+MC_RUN = $(MC_SAMPLES) samples of the ring and sampler benches and $(MC_CONVERTER_SAMPLES) of the \
+  converter at tt with seed $(MC_SEED) (sample numbers from 10001), extracted ring, level shifters \
+  and samplers
+
 mc: all layout
-	@echo "make mc: about 45 minutes on 8 cores, the converter samples (14 minutes each) last"
+	@echo "make mc: about 35 minutes on 8 cores, the converter samples (14 minutes each) last"
 	-signoff sim signoff/viswell.toml ring sampler --corner tt --samples $(MC_SAMPLES) \
 	  --seed $(MC_SEED) -j $(MC_JOBS) --out build/mc
 	-signoff sim signoff/viswell.toml converter --corner tt --samples $(MC_CONVERTER_SAMPLES) \
 	  --seed $(MC_SEED) -j $(MC_JOBS) --out build/mc_converter
 	python3 benches/mc.py build/mc/spec ring sampler --converter build/mc_converter/spec \
-	  --run "$(MC_SAMPLES) samples of the ring and sampler benches and $(MC_CONVERTER_SAMPLES) of the \
-	  converter at tt with seed $(MC_SEED) (sample numbers from 10001), extracted ring, level shifters \
-	  and samplers, \`signoff sim\` on $$(date -u +%F) at $$(git describe --always --dirty)." \
+	  --run "$(MC_RUN), \`signoff sim\` on $$(date -u +%F) at $$(git describe --always --dirty)." \
 	  > build/mc/summary.md
 	cp build/mc/summary.md doc/mismatch.md
 

@@ -75,6 +75,9 @@ def collect(spec, bench):
             failed[number] = "no run log"
             continue
         figures = read_figures(log)
+        # A bench's post script prints its figures to post.log beside the run log.
+        if (path / "post.log").is_file():
+            figures.update(read_figures(path / "post.log"))
         if all(name in figures for name in wanted):
             finished[number] = figures
         else:

@@ -212,7 +212,9 @@ f840ce7; the fixes and the runs that cover them are this project's.
        51 to 314 ps over 100 mismatch samples of the ring bench.
      - serious if phases mistrack
      - ``make mc`` runs the whole converter for five fixed-seed mismatch samples at tt and
-       records phase_tracking for each. MC_RESULT
+       records phase_tracking for each. It reads 1 transition in all five (doc/mismatch.md,
+       ``make mc`` at b45594a), while the phase delays spread by 47 to 345 ps over the 100
+       ring samples of the same run.
      - ``make mc`` (doc/mismatch.md).
    * - W4
      - The converter bench ramps vref with the supply, so startup_rail reads the moment vref

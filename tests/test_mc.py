@@ -81,23 +81,27 @@ def test_run_without_samples_fails(tmp_path):
     assert mc.main([str(tmp_path / "spec"), "ring"]) == 1
 
 
-def converter_log(error):
-    figures = {"phase_error_max": error, "count_error_pct": 0.01, "ring_mhz": 88.7,
-               "supply_ua": 29.5, "vring_ripple_mv": 1.0}
-    return "".join(f"{name} = {value:.10e}\n" for name, value in figures.items())
+def converter_logs(tmp_path, errors):
+    """Converter samples as signoff leaves them: ngspice's figures in run.log, the post script's in post.log."""
+    for number, error in enumerate(errors, start=1):
+        folder = tmp_path / "converter" / "spec" / "converter" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("supply_ua = 2.95e+01\nvring_ripple_mv = 1.0e+00\n")
+        (folder / "post.log").write_text(f"ring_mhz = 88.7\ncount_error_pct = 0.01\nphase_error_max = {error}\n")
+    return tmp_path / "converter" / "spec"
 
 
 @pytest.mark.parametrize("errors", [(1, 4), (4, 1)])
 def test_converter_phase_tracking_miss_is_listed(tmp_path, capsys, errors):
     ring = make_run(tmp_path / "ring", {1: ring_log(0.70)})
-    converter = make_run(tmp_path / "converter", {1: converter_log(errors[0]), 2: converter_log(errors[1])},
-                         bench="converter")
+    converter = converter_logs(tmp_path, errors)
     assert mc.main([str(ring), "ring", "--converter", str(converter)]) == 0
     text = capsys.readouterr().out
     assert "### converter" in text
     row = next(line for line in text.splitlines() if line.startswith("| phase_error_max"))
     miss = 2 if errors[1] == 4 else 1
     assert row.rstrip(" |").endswith(f"| {miss}")
+    assert "2 of 2 samples finished." in text
 
 
 def test_converter_folder_missing_fails(tmp_path):

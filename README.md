@@ -86,9 +86,13 @@ extracted core); none is from the model.
 | sampler_offset (project row) | at most 50 mV in 20 samples at tt | 0.1 to 12.3 mV, sigma 7.2 mV | | | sampler |
 | sampler_decision (project row) | at most 2 ns in 20 samples at tt | 0.68 to 0.72 ns | | | sampler |
 
-The supply current at tt meets its 30 uA by 0.23 uA only. It counts every block and the core's
-kit cells, where the figure of 26.96 uA of earlier runs left out the five delay cells on their
-own supply (design notes, Supply current). The split below shows where it goes.
+The supply current at tt meets its 30 uA by 0.23 uA only, and one of the five converter samples
+of `make mc` reads 30.22 uA under mismatch (29.37 to 30.22, doc/mismatch.md), where the row
+itself is nominal. It counts every block and the core's kit cells, where the figure of 26.96 uA
+of earlier runs left out the five delay cells on their own supply (design notes, Supply
+current). The split below shows where it goes. In the same `make mc` (at b45594a) every one of
+the five converter samples tracks the ring's phase within 1 transition, while the phases'
+delays spread by 47 to 345 ps over its 100 ring samples.
 
 Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 105.7 and 73.5 MHz, ss
 79.7 and 52.2, ff 140.0 and 102.3) and at mid-scale in the converter (88.8, 65.0 and 120.5 MHz),
