@@ -388,6 +388,10 @@ that adds the model, with the extracted core. Their logs are not kept.
   CPU-seconds against about 670 for the stopped run scaled to full length, and read 29.77 uA,
   phase_tracking 1 and a count error of 0.004%. The transfer bench, which has no cap, finished
   in that run.
+- **Mismatch summary without the converter's figures.** The first `make mc` with converter
+  samples reported all five as "figures missing from the log", because benches/mc.py read only
+  ngspice's run.log and the converter's phase_tracking comes from its post script's post.log.
+  It now reads both, and its test writes the converter's figures the same way.
 - **make sim failed on a fresh clone.** The target built the netlists and the co-simulation
   library but not the layouts that the converter bench simulates since the core was drawn, so
   every row ended with "there is no file build/layout/core.gds". The target now builds the
