@@ -46,12 +46,13 @@ found D3 and the drawn core D4. Each row names the run that now covers the case.
        0.25 us, the converter's sample clocks start at 3 us, and both run trapezoidal
        integration. The buffered level shifters of D4 doubled the ring and regulator benches,
        which now run trapezoidal integration too, and the regulator bench settles for 0.5 us
-       instead of 1 us. Not yet met: the converter bench takes 1187 CPU-seconds at ff against
-       its line of 900 and the ring bench 122 at ff against 120 in the CI run of 45e35ab, and the
-       regulator bench 178 at ff against 180 there, too close to count (pending list,
-       cpu_converter, cpu_ring and cpu_regulator). The transfer bench takes 549 against 600, the
-       model bench 276 at ff against 300.
-     - CPU time of every bench at every corner in the README, from the CI run of 45e35ab.
+       instead of 1 us. In the CI run of e0b964e every bench met its line (converter 698, 626
+       and 889 CPU-seconds against 900, ring 77 at ff against 120, regulator 164 at ff against
+       180) and the whole run took 30.6 minutes against 30. The converter at ff and the
+       regulator met their lines by less than a run's load moves them (the regulator took 200
+       at ff in a more loaded run), so they stay on the pending list with the whole run's time
+       (cpu_converter, cpu_regulator, ci_time).
+     - CPU time of every bench at every corner in the README, from the CI run of e0b964e.
    * - R5
      - The square-root law leaves about 7.5% of full scale after two-point trim against the 4%
        of the INL stretch row.
@@ -255,5 +256,5 @@ f840ce7; the fixes and the runs that cover them are this project's.
      - The counter clock keeps its kit delay cell (sg13g2_dlygate4sd3_1, 3.3 uA at tt and
        mid-scale in the ``split`` bench), counted in the row. The smaller dlygate4sd1_1 is not
        used until phase_tracking holds with it at ff, which has not been run.
-     - ``converter`` bench at ff, row phase_tracking (2 transitions in the whole spec run of
-       08aed73's tree); ``split`` bench.
+     - ``converter`` bench at ff, row phase_tracking (1 transition in the CI run of e0b964e);
+       ``split`` bench.

@@ -57,10 +57,11 @@ the chip's clock driver and has a bench supply of its own (vdd_clock).
 ## Results
 
 The figures below come from one whole spec run, `signoff run signoff/viswell.toml --only spec -j 6`
-on the tree of commit 08aed73 (2026-12-26), six runs side by side, except the converter at tt. In
+on the tree of commit 08aed73 (2026-12-26), six runs side by side, except the converter rows. In
 that run the tt converter deck stopped with "timestep too small" at 11.78 us, and the converter
-bench now caps its step at 100 ps (commit b45594a, design notes, Benches). Its tt figures come
-from the same deck with only the cap added, run with ngspice alone. The ring, level shifters,
+bench now caps its step at 100 ps (commit b45594a, design notes, Benches). The converter rows
+come from the CI run of e0b964e (clean clone, empty HOME), which met all 23 items of the spec
+check, repeated every other figure of the table and passed its three planted faults. The ring, level shifters,
 samplers, the counter-clock delay cell, the four phase load dummies and the wires between them
 are simulated from the drawn core's capacitance extraction, and bias and ldo from the schematic.
 The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow resistors and capacitors) and ff
@@ -79,10 +80,10 @@ extracted core); none is from the model.
 | startup_rail | at most 10 us | 1.94 us | 1.98 us | 1.94 us | converter |
 | startup_oscillation | at most 10 us | 1.81 us | 1.92 us | 1.65 us | converter |
 | startup_reference | at most 10 us | 1.68 us | 1.64 us | 1.77 us | converter |
-| conversion | at most 1% | 0.004% | 0.017% | 0.013% | converter |
+| conversion | at most 1% | 0.004% | 0.010% | 0.011% | converter |
 | conversion_typical | at most 0.88, tt | 0.699 | | | transfer |
-| phase_tracking (project row) | at most 2 transitions | 1 | 1 | 2 | converter |
-| rail_ripple (project row) | at most 5 mV | 0.96 mV | 0.77 mV | 1.40 mV | converter |
+| phase_tracking (project row) | at most 2 transitions | 1 | 1 | 1 | converter |
+| rail_ripple (project row) | at most 5 mV | 0.96 mV | 0.76 mV | 1.12 mV | converter |
 | sampler_offset (project row) | at most 50 mV in 20 samples at tt | 0.1 to 12.3 mV, sigma 7.2 mV | | | sampler |
 | sampler_decision (project row) | at most 2 ns in 20 samples at tt | 0.68 to 0.72 ns | | | sampler |
 
@@ -95,11 +96,11 @@ the five converter samples tracks the ring's phase within 1 transition, while th
 delays spread by 47 to 345 ps over its 100 ring samples.
 
 Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 105.7 and 73.5 MHz, ss
-79.7 and 52.2, ff 140.0 and 102.3) and at mid-scale in the converter (88.8, 65.0 and 120.5 MHz),
+79.7 and 52.2, ff 140.0 and 102.3) and at mid-scale in the converter (88.8, 65.0 and 120.7 MHz),
 the local slope at 1.1 V (49.8, 43.0 and 57.7 MHz/V, where the gain row needs 10), the delay from
 a ring phase to its shifter's output and the spread of the five (842 and 37 ps at tt, 1215 and
 69 at ss, 685 and 43 at ff), the overshoot after a 10 mV vref step (tt 0.92%, ss 0.13%, ff
-3.5%), the supply current at ss and ff (18.84 and 53.32 uA) and the mean count per sample in the
+3.5%), the supply current at ss and ff (18.84 and 52.50 uA) and the mean count per sample in the
 transfer bench (106.1, 88.7 and 74.1 at 0.55, 0.825 and 1.1 V). The drawn cells' own rows,
 extracted, from `signoff run` of their configurations on the tree of 08aed73: the core's ring at
 mid-scale 88.1, 64.8 and 119.3 MHz (60 to 150 MHz) and the phase load dummy's charge up to
@@ -131,13 +132,14 @@ at mid-scale (0.825 V) and at 0.55 V, where the ring is fastest.
 | ring frequency (MHz) | 88.8 | 106.2 | 65.0 | 79.7 | 120.7 | 141.3 |
 
 The level shifters take 57% of the total at tt. The converter bench, which averages over its own
-100 sample clocks after a supply ramp, reads 29.77 uA at tt against the split's 29.76 and 18.84
-at ss against 18.88, but 53.32 at ff against 52.45. That difference of 1.7% was not traced.
+100 sample clocks after a supply ramp, reads 29.77, 18.84 and 52.50 uA at tt, ss and ff against
+the split's 29.76, 18.88 and 52.45. Its ff deck without the 100 ps step cap had read 53.32.
 
 ### Model, logic and flow
 
-The model rows come from `make model` at commit cc34873, the model bench at tt, ss and ff, each
-corner's model fitted from its own extracted-core tables (`model/bench.py`). The bench takes the
+The model rows come from `signoff sim signoff/viswell.toml model --corner tt,ss,ff` on the tree of
+commit 08aed73 (the phase load dummies in the core), each corner's model fitted from its own
+extracted-core tables (`model/bench.py`), and the CI run of e0b964e read the same. The bench takes the
 ring's frequency at seven inputs, its rail sensitivity and the ring time that each sample clock
 costs from the extracted core, and the frequency noise of ring and rail from .noise as an
 estimate. It fits a cubic through the table and runs the SystemVerilog model in Verilator.
@@ -145,14 +147,14 @@ Agreement compares the model's mean count per sample with the core's own, counte
 whole sample windows in runs apart from the table, and 0.8 V is not a table point. Gain and INL
 come from the model without its noise, and the code noise from the model with it. The logic and
 flow rows come from `signoff sim signoff/viswell.toml logic flow` at commit 32c81a7, and the CI
-run of 45e35ab repeated them.
+run of e0b964e repeated them.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| gain | at least 10 codes/mV | 49.4 | 42.6 | 57.3 | model |
-| agreement | at most 1% | 0.16% | 0.30% | 0.11% | model |
-| inl (stretch) | at most 4% FS | 3.01% | 2.75% | 3.22% | model |
-| code_noise (stretch) | at most 0.5 LSB12 | 5.40 | 4.72 | 7.45 | model |
+| gain | at least 10 codes/mV | 49.0 | 42.6 | 57.0 | model |
+| agreement | at most 1% | 0.15% | 0.31% | 0.12% | model |
+| inl (stretch) | at most 4% FS | 3.01% | 2.76% | 3.23% | model |
+| code_noise (stretch) | at most 0.5 LSB12 | 5.40 | 4.72 | 7.47 | model |
 | logic_bench | 0 failures | 0 | | | logic |
 | logic_reset | 0 unknown outputs | 0 | | | logic |
 | flow_violations | 0 | 0 | | | flow |
@@ -216,52 +218,39 @@ dry-runs each command above in a copy of the sources without `build/` to show it
 
 ## CPU time
 
-Seconds of one run of each bench in the CI run of commit 45e35ab (`.ci/run` on a clean clone,
-2026-12-26), one ngspice thread each, taken from the times at which signoff wrote each run's deck
-or header and its log, on this 8-core machine with at most eight runs side by side. The flow runs
-two threads, and its figure is their user and system time. The line is each bench's budget in
-the architecture. The model bench ran the same decks as now except the 1 TOhm node shunts of
-cc34873 (design notes, Model).
+Seconds of one run of each bench in the CI run of commit e0b964e (`.ci/run` on a clean clone with
+an empty HOME, 2026-12-26), one ngspice thread each, taken from the times at which signoff wrote
+each run's deck or command file and its log, on this 8-core machine with at most eight runs side
+by side. The flow runs two threads, and its figure is their user and system time. The line is
+each bench's budget in the architecture.
 
 | bench | tt | ss | ff | line |
 |---|---|---|---|---|
-| ring | 92 | 94 | 122 | 120 |
-| ring, each of the 20 mismatch samples | 89 to 101 | | | 120 |
-| leakage, 85 C | 134 | 107 | 166 | 180 |
-| regulator | 162 | 132 | 178 | 180 |
-| sampler, each of the 20 mismatch samples | 11 to 14 | | | 180 |
-| converter | 971 | 874 | 1187 | 900 |
-| transfer | 549 | | | 600 |
-| model | 212 | 208 | 276 | 300 |
-| logic | 9 | | | 300 |
-| flow | 171 | | | 300 |
+| ring | 60 | 57 | 77 | 120 |
+| ring, each of the 20 mismatch samples | 56 to 67 | | | 120 |
+| leakage, 85 C | 85 | 68 | 103 | 180 |
+| regulator | 149 | 124 | 164 | 180 |
+| sampler, each of the 20 mismatch samples | 10 to 12 | | | 180 |
+| converter | 698 | 626 | 889 | 900 |
+| transfer | 324 | | | 600 |
+| model | 134 | 119 | 175 | 300 |
+| logic | 8 | | | 300 |
+| flow | 149 | | | 300 |
 
-The converter at tt and ff and the ring at ff are over their lines and stand in
-`signoff/pending` (cpu_converter, cpu_ring). The regulator's ff run is two seconds under its
-line, less than a run's load moves these figures (it took 181 in the CI run of d1a6e67), so it
-stays listed too (cpu_regulator). The CI run of ea9ed2b, with the model decks' node shunts
-added, took 39 minutes, with the ring at 113, 108 and 138 seconds, the regulator at 160, 133
-and 174, the converter at 987, 909 and 1179 and the model bench at 225, 204 and 287, more load
-on the machine than before. In the CI run of d1a6e67 the ring took 87, 87 and 119 seconds,
-the regulator 159, 129 and 181 and the converter 922, 826 and 1148. In the CI run of cc00116,
-where the ring and regulator still ran gear, the ring took 110, 107 and 149 seconds and the
-regulator 254, 188 and 315. Buffering the level shifters' outputs (design notes, Level shifter
-and sampler) had roughly doubled both benches: before it the ring took 63, 63 and 108 seconds
-and the regulator 115, 108 and 145 (CI run of 2e1b2d2). Trapezoidal integration, at reltol 5e-4
-for the ring, and shorter settling in the regulator bench halved the regulator and took a fifth
-off the ring (design notes, Benches). The converter took 1007, 1008 and 1792 seconds in the CI
-run of 2e1b2d2, before it moved to trapezoidal integration. The converter's time-out is 30
-minutes, against 20 for its ff run in the CI run of 45e35ab. That CI run took 39 minutes, its
-spec check 26 and its planted faults 12; the CI run of d1a6e67, before the model, logic and flow
-benches, took 33.
+That CI run took 31 minutes, its spec check 19 and its planted faults 10. Every bench met its
+line there, but the same benches run slower under other loads: in the whole spec run on the tree
+of 08aed73, beside the helpers' own simulations, the regulator took 200 seconds at ff, and in the
+CI run of 45e35ab the converter took 971, 874 and 1187 and the ring 122 at ff. The converter's
+ff run (11 seconds under) and the regulator stay in `signoff/pending` (cpu_converter,
+cpu_regulator) until a second run holds them, and so does the whole CI run against its aim of 30
+minutes (ci_time). The converter's 100 ps step cap of b45594a is in these figures.
 
-The whole spec run on the tree of 08aed73, six runs side by side, took 20 minutes, with the ring
-at 76, 76 and 104 seconds, the leakage bench at 92, 83 and 127, the regulator at 186, 155 and 200,
-the converter at 582 and 784 at ss and ff (its tt run stopped at 11.78 us after 551 seconds), the
-transfer bench at 359 and the ring's mismatch samples at 59 to 84. The converter's 100 ps step
-cap (commit b45594a) then took its tt deck to 816 CPU-seconds, run with ngspice beside four other
-jobs. Outside CI, the `split` bench takes 250 to 340 seconds a corner, the `startup_vref` runs
-about 550 each and the phase load dummy's own bench 5.
+Earlier runs, for the history of these lines: buffering the level shifters' outputs (design
+notes, Level shifter and sampler) had roughly doubled the ring and regulator benches, from 63, 63
+and 108 and 115, 108 and 145 seconds (CI run of 2e1b2d2). Trapezoidal integration, at reltol
+5e-4 for the ring, and shorter settling in the regulator bench halved the regulator and took a
+fifth off the ring (design notes, Benches). The converter took 1007, 1008 and 1792 seconds in the
+CI run of 2e1b2d2, before it moved to trapezoidal integration. Its time-out is 30 minutes.
 
 ## Open items
 

@@ -85,15 +85,15 @@ tables. The runs are listed below the table.
 | error after trim at 1.1 V | -1.36 | -1.32 | -1.23 | % FS | model | D |
 | code noise at DC, estimate | 4.72 | 5.40 | 7.45 | LSB12 | model | C |
 | model against core, mean count at 0.55, 0.8, 1.1 V | | | 0.30 | % | model, extracted | C |
-| conversion error, mean count against the ring | | 0.004 | 0.017 | % | extracted | B |
+| conversion error, mean count against the ring | | 0.004 | 0.011 | % | extracted | H |
 | input current, 85 C | 0.050 | 0.072 | 0.099 | nA | extracted | B |
-| supply current, mid-scale, logic excluded | 18.84 | 29.77 | 53.32 | uA | extracted | B |
+| supply current, mid-scale, logic excluded | 18.84 | 29.77 | 52.50 | uA | extracted | H |
 | supply current at 0.55 V, logic excluded | 22.10 | 34.77 | 59.13 | uA | extracted | G |
-| ring rail ripple | 0.77 | 0.96 | 1.40 | mV | extracted | B |
+| ring rail ripple | 0.76 | 0.96 | 1.12 | mV | extracted | H |
 | regulator phase margin, ring running | 65.1 | 70.5 | 75.6 | deg | schematic | B |
-| rail within 2% after a 2 us supply ramp | 1.94 | 1.94 | 1.98 | us | extracted | B |
-| ring oscillating after the ramp | 1.65 | 1.81 | 1.92 | us | extracted | B |
-| reference within 5% after the ramp | 1.64 | 1.68 | 1.77 | us | extracted | B |
+| rail within 2% after a 2 us supply ramp | 1.94 | 1.94 | 1.98 | us | extracted | H |
+| ring oscillating after the ramp | 1.65 | 1.81 | 1.92 | us | extracted | H |
+| reference within 5% after the ramp | 1.64 | 1.68 | 1.77 | us | extracted | H |
 | sampler offset, 100 mismatch samples, tt | -18.7 | 3.5 | 30.0 | mV | extracted | E |
 | phase delay spread, 100 mismatch samples, tt | 47 | 165 | 345 | ps | extracted | E |
 | phase_tracking, 5 mismatch samples of the whole converter, tt | 1 | 1 | 1 | transitions | extracted | E |
@@ -181,12 +181,13 @@ over twenty times the analog power.
 
 | run | what | commit |
 |---|---|---|
-| B | whole spec run, `signoff run signoff/viswell.toml --only spec`, the tt converter deck run again with the 100 ps step cap of b45594a | 08aed73 |
+| B | whole spec run, `signoff run signoff/viswell.toml --only spec -j 6` | 08aed73 |
 | C | `make model`, the model bench at tt, ss and ff | cc34873 |
 | D | `make linearity`, 2200 words at each corner (doc/linearity.md) | cc34873 |
 | E | `make mc`, 100 samples of the ring and sampler benches and 5 of the converter at tt (doc/mismatch.md) | b45594a |
 | F | `signoff sim signoff/viswell.toml flow`, its report made again with reset held released | 32c81a7 |
 | G | `make split`, the split bench at tt, ss and ff | 08aed73 |
+| H | CI run, `.ci/run` on a clean clone with an empty HOME (the converter with its 100 ps step cap) | e0b964e |
 
 The plots are made by `make plots` (doc/plots.py) from the model bench's tables (run C), the
 linearity ramp (run D), and the regulator and converter benches at tt and the drawn core's GDS

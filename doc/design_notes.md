@@ -387,7 +387,10 @@ that adds the model, with the extracted core. Their logs are not kept.
   without their 100 ps cap. With only the cap added, the same deck ran to its end in 816
   CPU-seconds against about 670 for the stopped run scaled to full length, and read 29.77 uA,
   phase_tracking 1 and a count error of 0.004%. The transfer bench, which has no cap, finished
-  in that run.
+  in that run. The cap also moved the ff figures, which the longer steps had blurred: in the CI
+  run of e0b964e the ff converter read 52.50 uA, 1.12 mV of ripple and phase_tracking 1, against
+  53.32 uA, 1.40 mV and 2 without the cap, and its supply now agrees with the split bench's
+  52.45 uA.
 - **Mismatch summary without the converter's figures.** The first `make mc` with converter
   samples reported all five as "figures missing from the log", because benches/mc.py read only
   ngspice's run.log and the converter's phase_tracking comes from its post script's post.log.
