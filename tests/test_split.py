@@ -214,3 +214,24 @@ def test_figures_from_a_waveform_file(tmp_path):
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(MeasureError, match="dummies missing"):
         split.figures(waveform_file(tmp_path, drop="dummies"), 0.75)
+
+
+# DECK AGAINST THE CONVERTER
+# The split deck retypes the converter's analog part around the split core, so the well junction,
+# the input filter and the estimated wire loads must stay those of netlist/viswell.spice.
+
+def element_values(text):
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in ("xwell", "xcin", "cw_vring", "cw_vbn", "cw_vin"):
+            values[fields[0].lower()] = [field for field in fields[3:] if not field.startswith("$")]
+    return values
+
+
+def test_split_deck_keeps_the_converter_elements():
+    root = Path(__file__).resolve().parents[1]
+    converter = element_values((root / "netlist" / "viswell.spice").read_text())
+    deck = element_values((root / "benches" / "split.sp").read_text())
+    assert set(converter) == {"xwell", "xcin", "cw_vring", "cw_vbn", "cw_vin"}
+    assert deck == converter
