@@ -1,68 +1,161 @@
-* level_shifter_delay: delay of the level shifter from in to out, on both edges
+* level_shifter_delay: the five level shifters driven by the drawn ring at both ends of the input range
 
+.param window=130n
+.csparam window={window}
 .csparam vin_mid={vref/2}
 .csparam vout_mid={vdd/2}
 
 * SUPPLIES
-vdd vdd 0 {vdd}
+* The shifters have their own vdd and vring sources, so their current can be read alone.
+vdd_shift vdd_shift 0 {vdd}
+vdd_load vdd_load 0 {vdd}
 vring vring 0 {vref}
+vring_shift vring_shift 0 {vref}
 
-* INPUT
-* One ring-rail pulse through 1 kOhm: in rises at 2 ns and falls at 7 ns.
-vin in_src 0 pulse(0 {vref} 2n 100p 100p 4.9n 10n)
-rin in_src in 1k
+* RING
+* The well sits at 0.55 V for the first window and at 1.1 V for the second.
+vwell well 0 pwl(0 0.55 130n 0.55 130.1n 1.1)
+xring vring 0 well p0 p1 p2 p3 p4 ring
+.ic v(p0)=0 v(p1)={vref} v(p2)=0
 
-* DEVICE UNDER TEST
-xdut vdd vring 0 in out outb level_shifter
+* LEVEL SHIFTERS
+xls0 vdd_shift vring_shift 0 p0 o0 ob0 level_shifter
+xls1 vdd_shift vring_shift 0 p1 o1 ob1 level_shifter
+xls2 vdd_shift vring_shift 0 p2 o2 ob2 level_shifter
+xls3 vdd_shift vring_shift 0 p3 o3 ob3 level_shifter
+xls4 vdd_shift vring_shift 0 p4 o4 ob4 level_shifter
 
-* LOADS
-* Each output carries what the drawn core gives it. The wire figures are the worst of the five pairs
-* in the core's extraction, less what the extractions of the shifter, the sampler and the delay cell
-* hold themselves, rounded up: 5.25 fF on out and 5.2 fF on outb, of which 1.55 fF lie between the
-* two wires.
-cwire_out out 0 3.7f
-cwire_outb outb 0 3.65f
-cwire_pair out outb 1.55f
+* OUTPUT WIRES
+* Each sampler sits beside its shifter, so a pair carries about 1 fF to ground on each wire and
+* 0.3 fF between the two.
+cw0 o0 0 1f
+cwb0 ob0 0 1f
+cwp0 o0 ob0 0.3f
+cw1 o1 0 1f
+cwb1 ob1 0 1f
+cwp1 o1 ob1 0.3f
+cw2 o2 0 1f
+cwb2 ob2 0 1f
+cwp2 o2 ob2 0.3f
+cw3 o3 0 1f
+cwb3 ob3 0 1f
+cwp3 o3 ob3 0.3f
+cw4 o4 0 1f
+cwb4 ob4 0 1f
+cwp4 o4 ob4 0.3f
 
-* The extracted sampler stands for its input pair, whose charge depends on the clock phase, and for
-* its kickback. Its clock rises at 1 ns and stays high, so both edges of in land while it evaluates,
-* the slower case in the core.
-vclk clk 0 pulse(0 {vdd} 1n 100p 100p 20n 40n)
-xsampler vdd 0 clk out outb q qb sampler
-xdelay ring_clk out vdd 0 sg13g2_dlygate4sd3_1
+* SAMPLERS
+* Each window holds one rising and one falling edge of the 10 MHz clock, so the edges are measured
+* with the samplers both resetting and evaluating, and the current carries their kickback.
+vclk clk 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
+xs0 vdd_load 0 clk o0 ob0 s0 sb0 sampler
+xs1 vdd_load 0 clk o1 ob1 s1 sb1 sampler
+xs2 vdd_load 0 clk o2 ob2 s2 sb2 sampler
+xs3 vdd_load 0 clk o3 ob3 s3 sb3 sampler
+xs4 vdd_load 0 clk o4 ob4 s4 sb4 sampler
 
-.option method=gear reltol=1e-3
+* PIN LOADS
+xdelay ring_clk o0 vdd_load 0 sg13g2_dlygate4sd3_1
+xd1 o1 vdd_load 0 pin_load
+xd2 o2 vdd_load 0 pin_load
+xd3 o3 vdd_load 0 pin_load
+xd4 o4 vdd_load 0 pin_load
+
+.option method=trap reltol=5e-4
 
 .control
 set num_threads=1
-save v(in) v(out) v(outb)
-tran 5p 12n
+save v(p0) v(p1) v(p2) v(p3) v(p4) v(o0) v(o1) v(o2) v(o3) v(o4)
+save i(vdd_shift) i(vring_shift)
+tran 100p 260n 0 100p
 
 * DELAYS
-* A failed meas keeps the old value, so each time starts negative and is checked.
-let tin_rise = -1
-let tin_fall = -1
-let tout_rise = -1
-let tout_fall = -1
-meas tran tin_rise when v(in)=$&vin_mid rise=1
-meas tran tin_fall when v(in)=$&vin_mid fall=1
-meas tran tout_rise when v(out)=$&vout_mid rise=1 td=1n
-meas tran tout_fall when v(out)=$&vout_mid fall=1 td=5n
-meas tran out_start find v(out) at=1.9n
-if tin_rise > 0 & tin_fall > tin_rise & tout_rise > tin_rise & tout_fall > tin_fall & out_start < $&vout_mid
-  let delay_rise_ps = (tout_rise - tin_rise) * 1e12
-  let delay_fall_ps = (tout_fall - tin_fall) * 1e12
-  echo "delay_rise_ps = $&delay_rise_ps"
-  echo "delay_fall_ps = $&delay_fall_ps"
-  * The row takes the slower edge. Out falls through four stages (inb, latch, latchb, out) and
-  * rises through two, so the fall is the slower one in this cell.
-  let delay_ps = delay_rise_ps
-  if delay_fall_ps > delay_rise_ps
-    let delay_ps = delay_fall_ps
+* Worst over the five shifters and over the first five edges of each phase from 15 ns into each
+* window. A failed meas keeps its old value, so every time is reset first and each delay must
+* end before the phase's next edge.
+let rise = vector(2) * 0
+let fall = vector(2) * 0
+let idd = vector(2) * 0
+let iring = vector(2) * 0
+let freq = vector(2) * 0
+let missing = 0
+let w = 0
+while w < 2
+  let tstart = w * window + 15n
+  let tstop = (w + 1) * window
+  foreach phase 0 1 2 3 4
+    foreach edge 1 2 3 4 5
+      let tp = -1
+      let tq = -1
+      let to = -1
+      meas tran tp when v(p$phase)=$&vin_mid rise=$edge td=$&tstart
+      meas tran tq when v(p$phase)=$&vin_mid fall=1 td=$&tp
+      meas tran to when v(o$phase)=$&vout_mid rise=1 td=$&tp
+      if tp > tstart & tq > tp & tq < tstop & to > tp & to < tq
+        if to - tp > rise[w]
+          let rise[w] = to - tp
+        end
+      else
+        let missing = missing + 1
+      end
+      let tp = -1
+      let tq = -1
+      let to = -1
+      meas tran tp when v(p$phase)=$&vin_mid fall=$edge td=$&tstart
+      meas tran tq when v(p$phase)=$&vin_mid rise=1 td=$&tp
+      meas tran to when v(o$phase)=$&vout_mid fall=1 td=$&tp
+      if tp > tstart & tq > tp & tq < tstop & to > tp & to < tq
+        if to - tp > fall[w]
+          let fall[w] = to - tp
+        end
+      else
+        let missing = missing + 1
+      end
+    end
   end
-  echo "delay_ps = $&delay_ps"
+
+  * SUPPLY CURRENT
+  * Whole ring periods of phase 0 over about one clock period, per shifter. A source delivers
+  * negative current.
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(p0)=$&vin_mid rise=1 td=$&tstart
+  meas tran tb when v(p0)=$&vin_mid rise=2 td=$&tstart
+  let periods = floor((tstop - ta) / (tb - ta)) - 1
+  let tb = -1
+  meas tran tb when v(p0)=$&vin_mid rise=$&periods td=$&ta
+  if ta > tstart & tb > ta & tb < tstop
+    meas tran idd_avg avg i(vdd_shift) from=$&ta to=$&tb
+    meas tran iring_avg avg i(vring_shift) from=$&ta to=$&tb
+    let idd[w] = -idd_avg / 5
+    let iring[w] = -iring_avg / 5
+    let freq[w] = periods / (tb - ta)
+  else
+    let missing = missing + 1
+  end
+  let w = w + 1
+end
+
+* A missing edge leaves every figure unprinted, so the row fails.
+if missing > 0
+  echo "level shifters lost $&missing edges"
 else
-  echo "no delay: out did not follow in"
+  let delay_rise_ps_lo = rise[0] * 1e12
+  let delay_fall_ps_lo = fall[0] * 1e12
+  let delay_rise_ps_hi = rise[1] * 1e12
+  let delay_fall_ps_hi = fall[1] * 1e12
+  let delay_ps = vecmax(rise) * 1e12
+  if vecmax(fall) > vecmax(rise)
+    let delay_ps = vecmax(fall) * 1e12
+  end
+  let idd_ua_lo = idd[0] * 1e6
+  let idd_ua_hi = idd[1] * 1e6
+  let iring_ua_lo = iring[0] * 1e6
+  let iring_ua_hi = iring[1] * 1e6
+  let freq_mhz_lo = freq[0] / 1e6
+  let freq_mhz_hi = freq[1] / 1e6
+  print delay_rise_ps_lo delay_fall_ps_lo delay_rise_ps_hi delay_fall_ps_hi delay_ps
+  print idd_ua_lo idd_ua_hi iring_ua_lo iring_ua_hi freq_mhz_lo freq_mhz_hi
 end
 .endc
 
