@@ -13,7 +13,7 @@ C {iopin.sym} -700 -140 0 0 {name=p3 lab=vss}
 C {ipin.sym} -700 -100 0 0 {name=p4 lab=in}
 C {opin.sym} -600 -200 0 0 {name=p5 lab=out}
 C {opin.sym} -600 -170 0 0 {name=p6 lab=outb}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -100 0 0 {name=MPI l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -100 0 0 {name=MPI l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 -100 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -380 -130 0 0 {name=l2 sig_type=std_logic lab=vring}
 C {lab_pin.sym} -380 -70 0 0 {name=l3 sig_type=std_logic lab=inb}
@@ -23,7 +23,7 @@ C {lab_pin.sym} -420 100 0 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} -380 70 0 0 {name=l6 sig_type=std_logic lab=inb}
 C {lab_pin.sym} -380 130 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {input inverter on vring. MPI 0.6u: with 0.75 V of gate drive at ss, -20 C inb rose 210 ps late at 0.15u and held back the falling edge; MNI minimum, the in edge reaches MN1 directly} -470 160 0 0 0.2 0.2 {}
+T {input inverter on vring. MPI 0.45u: inb must rise quickly on the fast falling edge of the ring phase. MNI minimum, because on the slow rising edge MN1 takes in directly; the whole in load stays 1.35u of gate, as before, so the ring tuning is unchanged} -470 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=MS1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -250 0 0 {name=l9 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 -280 0 0 {name=l10 sig_type=std_logic lab=vdd}
@@ -36,12 +36,12 @@ C {lab_pin.sym} 20 -130 0 0 {name=l14 sig_type=std_logic lab=lim_latchb}
 C {lab_pin.sym} 20 -70 0 0 {name=l15 sig_type=std_logic lab=latchb}
 C {lab_pin.sym} 20 -100 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {minimum size: latch and node charge} 40 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l17 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 70 0 0 {name=l18 sig_type=std_logic lab=latchb}
 C {lab_pin.sym} 20 130 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {0.45u: pulls latchb down against the series PMOS with a 0.75 V gate; at 0.3u the rising edge took 474 ps at ss with the core's load} 40 140 0 0 0.2 0.2 {}
+T {0.6u: at ss, -20 C it conducts only once the phase passes about 0.55 V, late on its slow rising edge, so width buys the rising delay; 0.45u cost 30 to 90 ps at ss} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=MS2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -250 0 0 {name=l21 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 420 -280 0 0 {name=l22 sig_type=std_logic lab=vdd}
@@ -52,31 +52,31 @@ C {lab_pin.sym} 380 -100 0 0 {name=l25 sig_type=std_logic lab=latchb}
 C {lab_pin.sym} 420 -130 0 0 {name=l26 sig_type=std_logic lab=lim_latch}
 C {lab_pin.sym} 420 -70 0 0 {name=l27 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 420 -100 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MN2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 100 0 0 {name=l29 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 420 70 0 0 {name=l30 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 420 130 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 100 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {same as MN1: the latch nodes carry only the output inverter gates} 440 140 0 0 0.2 0.2 {}
+T {same as MN1, on one diffusion strip; inb is already squared, so the width only speeds the falling edge} 440 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPO l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -100 0 0 {name=l33 sig_type=std_logic lab=latchb}
 C {lab_pin.sym} 820 -130 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -70 0 0 {name=l35 sig_type=std_logic lab=out}
 C {lab_pin.sym} 820 -100 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNO l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 100 0 0 {name=l37 sig_type=std_logic lab=latchb}
 C {lab_pin.sym} 820 70 0 0 {name=l38 sig_type=std_logic lab=out}
 C {lab_pin.sym} 820 130 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 100 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {output inverters on the latch nodes, sized for about 12 fF each: wire, sampler input pair and, on out, the delay cell} 760 -330 0 0 0.3 0.3 {}
-T {0.4u: out rises within 0.4 ns of in at ss; wider only loads the latch node and slows the falling edge} 840 -140 0 0 0.2 0.2 {}
-T {0.3u: out falls only as fast as the latch pull-up ahead of it lets, so a wider NMOS gains little} 840 140 0 0 0.2 0.2 {}
+T {output inverters on the latch nodes, each driving about 7 fF: the sampler input pair beside it, about 1 fF of wire and the delay cell or pin_load} 760 -330 0 0 0.3 0.3 {}
+T {0.4u with a minimum NMOS puts the trip point high, so out rises on the first part of the slow fall of latchb; 0.5u gained nothing at ss and loaded latchb} 840 -140 0 0 0.2 0.2 {}
+T {minimum: out falls only as fast as the latch pull-up ahead of it lets, and a wider NMOS lowers the trip point} 840 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MPOB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -100 0 0 {name=l41 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 1220 -130 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -70 0 0 {name=l43 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1220 -100 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MNOB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MNOB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 100 0 0 {name=l45 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 1220 70 0 0 {name=l46 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1220 130 0 0 {name=l47 sig_type=std_logic lab=vss}

@@ -60,15 +60,14 @@ set x_inb 0.285
 set x_p1 -0.635
 set x_p2 0.635
 
-# Row centres, bottom to top. Rails are 0.3 um high. The input PMOS is 0.6 um wide from 0.925 um up,
-# 0.385 um inside its n-well's top edge, and the latch NMOS 0.45 um wide, 0.31 um below the upper
-# n-well.
+# Row centres, bottom to top. Rails are 0.3 um high. The input PMOS is 0.45 um wide from 1.0 um up,
+# and the latch NMOS 0.6 um wide, its top 0.31 um below the upper n-well.
 set y_vring 0.39
 set y_pi 1.225
 set y_in 1.91
 set y_ni 2.37
-set y_vss 2.96
-set y_n 3.675
+set y_vss 2.91
+set y_n 3.6
 set y_p 4.67
 set y_latch 5.26
 set y_latchb 5.71
@@ -80,26 +79,26 @@ set y_vss_top 8.45
 
 # WELLS
 paint_box nwell -1.4 0.0 1.4 $y_in
-paint_box nwell -1.4 [expr {$y_n + 0.535}] 1.4 [expr {$y_pin + 0.035}]
+paint_box nwell -1.4 [expr {$y_n + 0.61}] 1.4 [expr {$y_pin + 0.035}]
 
 # VRING INVERTER
 paint_box nsd -1.1 [expr {$y_vring - 0.15}] 1.1 [expr {$y_vring + 0.15}]
 paint_box nsc -1.0 [expr {$y_vring - 0.08}] 1.0 [expr {$y_vring + 0.08}]
-paint_box pdiff -0.72 [expr {$y_pi - 0.3}] 0.15 [expr {$y_pi + 0.3}]
+paint_box pdiff -0.72 [expr {$y_pi - 0.225}] 0.15 [expr {$y_pi + 0.225}]
 cut pdc -0.57 $y_pi
 cut pdc 0.0 $y_pi
 paint_box ndiff -0.57 [expr {$y_ni - 0.075}] 0.0 [expr {$y_ni + 0.075}]
 ear ndiff ndc -0.57 $y_ni
 ear ndiff ndc 0.0 $y_ni
 
-# SUBSTRATE TIES
-paint_box psd -1.2 [expr {$y_vss - 0.15}] -0.42 [expr {$y_vss + 0.15}]
-paint_box psc -1.12 [expr {$y_vss - 0.08}] -0.5 [expr {$y_vss + 0.08}]
-paint_box psd 0.42 [expr {$y_vss - 0.15}] 1.2 [expr {$y_vss + 0.15}]
-paint_box psc 0.5 [expr {$y_vss - 0.08}] 1.12 [expr {$y_vss + 0.08}]
+# SUBSTRATE TIE
+# One tie, right of the latch gates and 0.35 um clear of them in x, which keeps it 0.33 um from
+# the wider latch NMOS. It reaches down past the rail, where the left side holds the input NMOS.
+paint_box psd 0.7 [expr {$y_vss - 0.36}] 1.24 [expr {$y_vss + 0.18}]
+paint_box psc 0.78 [expr {$y_vss - 0.08}] 1.16 [expr {$y_vss + 0.08}]
 
 # LATCH NMOS
-paint_box ndiff -0.72 [expr {$y_n - 0.225}] 0.72 [expr {$y_n + 0.225}]
+paint_box ndiff -0.72 [expr {$y_n - 0.3}] 0.72 [expr {$y_n + 0.3}]
 foreach x {-0.57 0.0 0.57} { cut ndc $x $y_n }
 
 # LATCH PMOS
@@ -114,8 +113,8 @@ paint_box nsc -0.12 [expr {$y_vdd - 0.08}] 0.12 [expr {$y_vdd + 0.08}]
 # out on the right from latchb, outb on the left from latch, on the cross-coupled gate lines
 paint_box pdiff -1.07 [expr {$y_po - 0.2}] 1.07 [expr {$y_po + 0.2}]
 foreach x {-0.92 0.0 0.92} { cut pdc $x $y_po }
-paint_box ndiff -1.07 [expr {$y_no - 0.15}] 1.07 [expr {$y_no + 0.15}]
-foreach x {-0.92 0.0 0.92} { cut ndc $x $y_no }
+paint_box ndiff -1.07 [expr {$y_no - 0.075}] 1.07 [expr {$y_no + 0.075}]
+foreach x {-0.92 0.0 0.92} { ear ndiff ndc $x $y_no }
 paint_box psd -1.16 [expr {$y_vss_top - 0.15}] 1.16 [expr {$y_vss_top + 0.15}]
 paint_box psc -1.08 [expr {$y_vss_top - 0.08}] 1.08 [expr {$y_vss_top + 0.08}]
 
