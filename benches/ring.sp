@@ -108,6 +108,71 @@ if vecmax(fall) - vecmin(fall) > phase_spread_ps
 end
 let phase_spread_ps = phase_spread_ps * 1e12
 
+* INTERVALS
+* Eleven successive crossings around the ring in the first window, from the first o4 fall after
+* 15 ns: o0 rise, o1 fall, o2 rise, o3 fall, o4 rise, o0 fall, o1 rise, o2 fall, o3 rise, o4 fall.
+* interval_ps_k ends on the k-th of these, so interval_ps_0 ends on o0 rise and interval_ps_9 on o4
+* fall. ring_interval_ps_k is the same at the ring's own phases.
+let interval = vector(10)
+let ring_interval = vector(10)
+let n = 0
+let rising = 0
+let tprev = 15n
+let pprev = 15n
+foreach phase 4 0 1 2 3 4 0 1 2 3 4
+  let to = 0
+  let tp = 0
+  if rising
+    meas tran to when v(xcore.o$phase)=$&vhalf rise=1 td=$&tprev
+    meas tran tp when v(xcore.p$phase)=$&vmid rise=1 td=$&pprev
+  else
+    meas tran to when v(xcore.o$phase)=$&vhalf fall=1 td=$&tprev
+    meas tran tp when v(xcore.p$phase)=$&vmid fall=1 td=$&pprev
+  end
+  if to <= tprev | tp <= pprev | to > window | tp > window
+    let missing = missing + 1
+  end
+  if n > 0
+    let interval[n - 1] = to - tprev
+    let ring_interval[n - 1] = tp - pprev
+  end
+  let tprev = to
+  let pprev = tp
+  let rising = 1 - rising
+  let n = n + 1
+end
+let interval = interval * 1e12
+let ring_interval = ring_interval * 1e12
+let interval_spread_ps = vecmax(interval) - vecmin(interval)
+let ring_interval_spread_ps = vecmax(ring_interval) - vecmin(ring_interval)
+
+* The even intervals end on rising edges and the odd ones on falling edges. Each set has its own
+* spread, because the pull-ups are much slower than the pull-downs.
+let rising_interval = vector(5)
+let falling_interval = vector(5)
+let k = 0
+while k < 10
+  let interval_ps_$&k = interval[k]
+  let ring_interval_ps_$&k = ring_interval[k]
+  let k = k + 1
+end
+let k = 0
+while k < 5
+  let rising_interval[k] = interval[2 * k]
+  let falling_interval[k] = interval[2 * k + 1]
+  let k = k + 1
+end
+let rise_interval_spread_ps = vecmax(rising_interval) - vecmin(rising_interval)
+let fall_interval_spread_ps = vecmax(falling_interval) - vecmin(falling_interval)
+let k = 0
+while k < 5
+  let rising_interval[k] = ring_interval[2 * k]
+  let falling_interval[k] = ring_interval[2 * k + 1]
+  let k = k + 1
+end
+let ring_rise_interval_spread_ps = vecmax(rising_interval) - vecmin(rising_interval)
+let ring_fall_interval_spread_ps = vecmax(falling_interval) - vecmin(falling_interval)
+
 let f_lo_mhz = freq[0] / 1e6
 let f_hi_mhz = freq[npoints - 1] / 1e6
 let slope_hi_mhz_per_v = (freq[npoints - 2] - freq[npoints - 1]) / 0.05 / 1e6
@@ -117,6 +182,12 @@ if missing > 0
   echo "ring stopped in $&missing windows"
 else
   print f_lo_mhz f_hi_mhz slope_hi_mhz_per_v span_ratio monotonic phase_delay_ps phase_spread_ps
+  print interval_ps_0 interval_ps_1 interval_ps_2 interval_ps_3 interval_ps_4
+  print interval_ps_5 interval_ps_6 interval_ps_7 interval_ps_8 interval_ps_9 interval_spread_ps
+  print ring_interval_ps_0 ring_interval_ps_1 ring_interval_ps_2 ring_interval_ps_3 ring_interval_ps_4
+  print ring_interval_ps_5 ring_interval_ps_6 ring_interval_ps_7 ring_interval_ps_8 ring_interval_ps_9
+  print ring_interval_spread_ps rise_interval_spread_ps fall_interval_spread_ps
+  print ring_rise_interval_spread_ps ring_fall_interval_spread_ps
 end
 .endc
 .end
