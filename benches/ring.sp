@@ -109,27 +109,30 @@ end
 let phase_spread_ps = phase_spread_ps * 1e12
 
 * INTERVALS
-* Eleven successive crossings around the ring in the first window, from the first o4 fall after
-* 15 ns: o0 rise, o1 fall, o2 rise, o3 fall, o4 rise, o0 fall, o1 rise, o2 fall, o3 rise, o4 fall.
-* interval_ps_k ends on the k-th of these, so interval_ps_0 ends on o0 rise and interval_ps_9 on o4
-* fall. ring_interval_ps_k is the same at the ring's own phases.
+* Eleven successive crossings around the ring in the first window, from the first p4 fall after
+* 15 ns: p0 rise, p1 fall, p2 rise, p3 fall, p4 rise, p0 fall, p1 rise, p2 fall, p3 rise, p4 fall.
+* ring_interval_ps_k ends on the k-th of these, so ring_interval_ps_0 ends on p0 rise and
+* ring_interval_ps_9 on p4 fall. interval_ps_k is the same at the shifter outputs, each taken as the
+* first crossing of the same edge after its ring phase. At ff a shifter rises more than one ring
+* interval later than it falls, so the outputs change order and an interval ending on a fall can be
+* negative.
 let interval = vector(10)
 let ring_interval = vector(10)
 let n = 0
 let rising = 0
-let tprev = 15n
+let tprev = 0
 let pprev = 15n
 foreach phase 4 0 1 2 3 4 0 1 2 3 4
   let to = 0
   let tp = 0
   if rising
-    meas tran to when v(xcore.o$phase)=$&vhalf rise=1 td=$&tprev
     meas tran tp when v(xcore.p$phase)=$&vmid rise=1 td=$&pprev
+    meas tran to when v(xcore.o$phase)=$&vhalf rise=1 td=$&tp
   else
-    meas tran to when v(xcore.o$phase)=$&vhalf fall=1 td=$&tprev
     meas tran tp when v(xcore.p$phase)=$&vmid fall=1 td=$&pprev
+    meas tran to when v(xcore.o$phase)=$&vhalf fall=1 td=$&tp
   end
-  if to <= tprev | tp <= pprev | to > window | tp > window
+  if tp <= pprev | to <= tp | to > window
     let missing = missing + 1
   end
   if n > 0
