@@ -26,11 +26,12 @@ STARTUP_END_US = 12.0
 LAYOUT_OVERSAMPLE = 3  # the layout is rendered at three times the figure's pixels, then shrunk
 KIT_LYP = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-ROW_LABELS = {
+CELL_LABELS = {
     "ring": "ring",
-    "level_shifter": "level shifters",
-    "sg13g2_dlygate4sd3_1": "delay cells",
-    "sampler": "samplers",
+    "level_shifter": "LS",
+    "sg13g2_dlygate4sd3_1": "delay",
+    "pin_load": "load",
+    "sampler": "sampler",
 }
 
 
@@ -316,12 +317,12 @@ def plot_layout(gds, lyp, out):
     if len(tops) != 1:
         raise PlotError(f"{gds} has {len(tops)} top cells")
     top = tops[0]
-    rows = {}
+    boxes = []
     for instance in top.each_inst():
         name = instance.cell.name
-        if name in ROW_LABELS:
-            rows[name] = rows.get(name, kdb.DBox()) + instance.dbbox()
-    missing = sorted(set(ROW_LABELS) - set(rows))
+        if name in CELL_LABELS:
+            boxes.append((name, instance.dbbox()))
+    missing = sorted(set(CELL_LABELS) - {name for name, _ in boxes})
     if missing:
         raise PlotError(f"{gds}: no instance of {', '.join(missing)} in {top.name}")
 
@@ -354,11 +355,11 @@ def plot_layout(gds, lyp, out):
     image = matplotlib.image.imread(io.BytesIO(pixels.to_png_data()), format="png")
     axes.imshow(image, extent=(bounds.left, bounds.right, bounds.bottom, bounds.top), interpolation="antialiased")
 
-    for name, box in rows.items():
+    for name, box in boxes:
         axes.add_patch(plt.Rectangle((box.left, box.bottom), box.width(), box.height(),
                                      fill=False, edgecolor="black", linestyle="--", linewidth=0.8))
-        axes.annotate(ROW_LABELS[name], (box.left, box.center().y), xytext=(-6, 0), textcoords="offset points",
-                      ha="right", va="center", fontsize=9,
+        axes.annotate(CELL_LABELS[name], (box.center().x, box.center().y), ha="center", va="center",
+                      fontsize=7, rotation=90 if box.height() > 2 * box.width() else 0,
                       bbox={"boxstyle": "round,pad=0.2", "facecolor": "white", "edgecolor": "none", "alpha": 0.8})
     save(figure, out, "core_layout.png")
 

@@ -50,17 +50,30 @@ proc horizontal {layer y x1 x2 {width 0.2}} {
 
 source [file join [file dirname [file normalize [info script]]] vias.tcl]
 
-# A metal2 to metal3 via under a 0.4 um metal3 pad: the corners of the phase wires, whose
-# metal3 legs are 0.4 um wide, and the foot of each sampler output's stack
+# A metal2 to metal3 via under a 0.4 um metal3 pad, where a 0.4 um metal3 leg turns
 proc via2_wide {x y} {
     via 2 $x $y
     pad metal3 $x $y 0.4 0.4
 }
 
+# From metal1 up to metal4 or metal5, with 0.4 um pads on metal2 to metal4
+proc stack_to_metal4 {x y} {
+    via 1 $x $y
+    pad metal2 $x $y 0.4 0.4
+    via2_wide $x $y
+    via 3 $x $y
+    pad metal4 $x $y 0.4 0.4
+}
+
+proc stack_to_metal5 {x y} {
+    stack_to_metal4 $x $y
+    via 4 $x $y
+}
+
 # Rows of vias from a rail's metal1 to a bus's metal2, 0.5 um apart, centred on the overlap
 proc bus_vias {x1 x2 y1 y2} {
-    set columns [expr {int(($x2 - $x1 - 0.3) / 0.5) + 1}]
-    set rows [expr {int(($y2 - $y1 - 0.3) / 0.5) + 1}]
+    set columns [expr {int((abs($x2 - $x1) - 0.3) / 0.5) + 1}]
+    set rows [expr {int((abs($y2 - $y1) - 0.3) / 0.5) + 1}]
     set x0 [expr {($x1 + $x2) / 2.0 - ($columns - 1) * 0.25}]
     set y0 [expr {($y1 + $y2) / 2.0 - ($rows - 1) * 0.25}]
     for {set i 0} {$i < $columns} {incr i} {
@@ -76,8 +89,8 @@ proc port_label {name layer x y} {
 }
 
 # CELL MEASUREMENTS
-# Every pin position below comes from the cells as they are read, so a resized sampler moves its
-# row, its wires and the buses with it.
+# Every pin position below comes from the cells as they are read, so a resized cell moves its
+# wires and the buses with it.
 proc measure {cell args} {
     load $cell -silent
     select top cell
@@ -92,9 +105,9 @@ proc measure {cell args} {
 
 array set sampler [measure sampler inp inn clk q vdd vss]
 array set shifter [measure level_shifter in out outb vdd vss vring]
-array set ring [measure ring p1 p2 vring well vss]
-array set delay [measure sg13g2_dlygate4sd3_1 A X]
-array set dummy [measure pin_load in]
+array set ring [measure ring p0 p1 p2 p3 p4 vring vss well]
+array set delay [measure sg13g2_dlygate4sd3_1 A X VDD VSS]
+array set dummy [measure pin_load in vdd vss]
 
 proc x {point} {return [lindex $point 0]}
 proc y {point} {return [lindex $point 1]}
@@ -102,16 +115,13 @@ proc y {point} {return [lindex $point 1]}
 lassign $sampler(bbox) sampler_left sampler_bottom sampler_right sampler_top
 lassign $shifter(bbox) shifter_left shifter_bottom shifter_right shifter_top
 lassign $ring(bbox) ring_left ring_bottom ring_right ring_top
-set sampler_width [expr {$sampler_right - $sampler_left}]
-set shifter_width [expr {$shifter_right - $shifter_left}]
-set ring_pitch [expr {[x $ring(p2)] - [x $ring(p1)]}]
-set delay_height 3.78                  ;# kit row height
+lassign $delay(bbox) delay_left delay_bottom delay_right delay_top
 
 load core -silent
 box values 0 0 0 0
 
 # Placement at a cell's own origin. Orientations as getcell: 0, h (mirrored left to right),
-# v (upside down) and 180.
+# v (upside down), 180 and 270 (turned a quarter counterclockwise).
 proc place {cell orient x y} {
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     if {$orient eq "0"} {
@@ -125,250 +135,323 @@ proc transform {orient x y point} {
     lassign $point px py
     switch $orient {
         0 {return [list [expr {$x + $px}] [expr {$y + $py}]]}
-        h {return [list [expr {$x - $px}] [expr {$y + $py}]]}
         v {return [list [expr {$x + $px}] [expr {$y - $py}]]}
-        180 {return [list [expr {$x - $px}] [expr {$y - $py}]]}
+        270 {return [list [expr {$x - $py}] [expr {$y + $px}]]}
     }
+}
+
+# TILE COORDINATES
+# A tile is drawn once in u, which runs from the shifter's inner edge away from the ring. Tiles on
+# the right of the ring have x = edge + u, those on the left are mirrored, x = edge - u.
+proc gx {u} {
+    return [expr {$::edge + $::side * $u}]
+}
+
+proc trect {layer u1 y1 u2 y2} {
+    rect $layer [gx $u1] $y1 [gx $u2] $y2
+}
+
+proc tvertical {layer u y1 y2 {width 0.2}} {
+    vertical $layer [gx $u] $y1 $y2 $width
+}
+
+proc thorizontal {layer y u1 u2 {width 0.2}} {
+    horizontal $layer $y [gx $u1] [gx $u2] $width
+}
+
+proc tvia {n u y} {
+    via $n [gx $u] $y
+}
+
+proc tplace {cell orient u y} {
+    if {$::side < 0} {
+        set orient [dict get {0 h v 180} $orient]
+    }
+    place $cell $orient [gx $u] $y
+}
+
+# A pin of a cell placed at (u, y) in tile coordinates, upright (0) or upside down (v)
+proc tpin {orient u y point} {
+    lassign $point px py
+    if {$orient eq "v"} {
+        return [list [expr {$u + $px}] [expr {$y - $py}]]
+    }
+    return [list [expr {$u + $px}] [expr {$y + $py}]]
 }
 
 # FLOORPLAN
-# Bottom to top: the ring turned upside down, the phase channel, the five level shifters abutted
-# in one row, the output channel, the clk spine, the delay cells and the sampler row. Column j
-# carries phase (j + 1) mod 5, the order in which the ring's stages drive their outputs.
-set phase_of {1 2 3 4 0}
-set sampler_gap 1.0
-set sampler_pitch [expr {$sampler_width + $sampler_gap}]
+# One tile for each phase: the level shifter upside down, its load cell, and the sampler beside
+# it, with the shifter's outputs and the sampler's inputs at the bottom of the tile. The ring
+# stands turned in the middle with its taps on the right. Three tiles are stacked on its right
+# and two, mirrored, on its left, so that the phase wires fan out over no more than one tile.
+set gap 1.8                            ;# output tracks and clock tap under each tile
+set slot_gap 0.8                       ;# n-well spacing between neighbouring cells of a tile
+set cell_height [expr {max($sampler_top - $sampler_bottom, $shifter_top - $shifter_bottom)}]
+set pitch [snap [expr {$gap + $cell_height + 0.6}]]
+
+set u_shifter [expr {-$shifter_left}]
+set u_load [expr {$shifter_right - $shifter_left + $slot_gap - $delay_left}]
+set u_sampler [expr {$u_load + $delay_right + $slot_gap - $sampler_left}]
+set u_outer [expr {$u_sampler + $sampler_right}]
+
+# Every tile's load pin sits where the delay cell has its A pin.
+set dummy_dx [expr {[x $delay(A)] - [x $dummy(in)]}]
+set dummy_dy [expr {[y $delay(VSS)] - [y $dummy(vss)]}]
 
 # Each phase is tapped on the drain strap of the stage that drives it, 0.64 um right of that
-# stage's gate and 1.3 um up in the ring (layout/ring.tcl). Every shifter then takes its phase
-# straight from the driving stage, and p0's feedback wire lies beyond its tap.
-set ring_x 0.0
-set ring_y [expr {$ring_top + 3.0}]
+# stage's gate and 1.3 um up in the ring (layout/ring.tcl). The stages' gates carry the labels
+# p1 to p4 at an even pitch; p0's label lies on the feedback wire.
+set ring_pitch [expr {[x $ring(p2)] - [x $ring(p1)]}]
 set first_gate [expr {[x $ring(p1)] - $ring_pitch}]
-for {set j 0} {$j < 5} {incr j} {
-    lappend tap [list [expr {$ring_x + $first_gate + 0.64 + $ring_pitch * $j}] [expr {$ring_y - 1.3}]]
+for {set stage 0} {$stage < 5} {incr stage} {
+    set tap([expr {($stage + 1) % 5}]) [list [expr {$first_gate + 0.64 + $ring_pitch * $stage}] 1.3]
 }
 
-# Level shifters, mirrored so that out lies left of outb as inp lies left of inn on the sampler
-set shifter_in_x [expr {$shifter_right - [x $shifter(in)]}]
-set shifter_x2 [expr {[x [lindex $tap 2]] - $shifter_in_x}]
-set shifter_y [expr {$ring_y + 2.2}]
-for {set j 0} {$j < 5} {incr j} {
-    set left [expr {$shifter_x2 + $shifter_width * ($j - 2)}]
-    set origin [snap [expr {$left + $shifter_right}]]
-    lappend shifter_origin $origin
-    lappend shifter_in [transform h $origin $shifter_y $shifter(in)]
-    lappend shifter_out [transform h $origin $shifter_y $shifter(out)]
-    lappend shifter_outb [transform h $origin $shifter_y $shifter(outb)]
+# Taps in the ring's own order, lowest first once the ring is turned
+foreach phase {0 1 2 3 4} {
+    lappend taps [list [x $tap($phase)] $phase]
 }
-set low_half [expr {([x [lindex $shifter_outb 0]] - [x [lindex $shifter_out 0]]) / 2.0}]
-set high_half [expr {([x $sampler(inn)] - [x $sampler(inp)]) / 2.0}]
-set mid_half [expr {($low_half + $high_half) / 2.0}]
+set order {}
+foreach entry [lsort -real -index 0 $taps] {
+    lappend order [lindex $entry 1]
+}
 
-# Output channel: two bands of five tracks 2.4 um apart, the two wires of a pair 1.2 um apart
-set track_pitch 2.4
-set track_half 0.6
-set band_a [expr {$shifter_y + $shifter_top + 1.0}]
-set band_b [expr {$band_a + 5 * $track_pitch}]
-set spine_y [expr {$band_b + 4 * $track_pitch + $track_half + 1.0}]
+# Inner edges: the ring's rail bus between each shifter column and the ring
+set bus_width 0.8
+set ring_gap 0.7
+set ring_x 0.0
+set ring_y 0.0
+set right_edge [expr {$ring_x + $ring_gap + $bus_width + $ring_gap}]
+set left_edge [expr {$ring_x - ($ring_top - $ring_bottom) - $ring_gap - $bus_width - $ring_gap}]
+set in_tile [tpin v $u_shifter [expr {$gap + $shifter_top}] $shifter(in)]
 
-# Delay cell and dummies turned by 180 degrees, their vss rail on top beside the samplers' own,
-# their input under each sampler's inp wire. Only phase 0 has the kit delay cell; the other four
-# have pin_load, a gate pair of the same row height.
-set delay_top [snap [expr {$spine_y + 0.5 + $delay_height + 0.4}]]
-set sampler_y [snap [expr {$delay_top + 0.5 - $sampler_bottom}]]
-
-set centre [expr {([x [lindex $shifter_out 2]] + [x [lindex $shifter_outb 2]]) / 2.0}]
-set pin_centre [expr {([x $sampler(inp)] + [x $sampler(inn)]) / 2.0}]
-for {set j 0} {$j < 5} {incr j} {
-    set origin [snap [expr {$centre - $pin_centre + $sampler_pitch * ($j - 2)}]]
-    lappend sampler_origin $origin
-    if {[lindex $phase_of $j] == 0} {
-        lappend load_cell sg13g2_dlygate4sd3_1
-        lappend load_pin $delay(A)
-    } else {
-        lappend load_cell pin_load
-        lappend load_pin $dummy(in)
-    }
-    lappend delay_origin [snap [expr {$origin + [x $sampler(inp)] + [x [lindex $load_pin $j]]}]]
+# Tap k goes right for k = 0, 2, 4 and left for k = 1, 3. The middle right tile takes its tap
+# level; the left pair sits half a pitch either side of the middle.
+set middle_tap [expr {$ring_y + [x $tap([lindex $order 2])]}]
+set left_middle [expr {$ring_y + ([x $tap([lindex $order 1])] + [x $tap([lindex $order 3])]) / 2.0}]
+foreach k {0 1 2 3 4} slot {-1 -0.5 0 0.5 1} side {1 -1 1 -1 1} {
+    set centre [expr {$side > 0 ? $middle_tap : $left_middle}]
+    lappend tile_side $side
+    lappend tile_base [expr {$centre + $slot * $pitch - [y $in_tile]}]
 }
 
 # PLACEMENT
-place ring v $ring_x $ring_y
-for {set j 0} {$j < 5} {incr j} {
-    place level_shifter h [lindex $shifter_origin $j] $shifter_y
-    place sampler 0 [lindex $sampler_origin $j] $sampler_y
-    place [lindex $load_cell $j] 180 [lindex $delay_origin $j] $delay_top
+place ring 270 $ring_x $ring_y
+for {set k 0} {$k < 5} {incr k} {
+    set ::side [lindex $tile_side $k]
+    set ::edge [expr {$side > 0 ? $right_edge : $left_edge}]
+    set base [lindex $tile_base $k]
+    tplace level_shifter v $u_shifter [expr {$base + $gap + $shifter_top}]
+    tplace sampler 0 $u_sampler [expr {$base + $gap - $sampler_bottom}]
+    set cell_y [expr {$base + $gap - [y $delay(VSS)]}]
+    if {[lindex $order $k] == 0} {
+        tplace sg13g2_dlygate4sd3_1 0 $u_load $cell_y
+    } else {
+        tplace pin_load 0 [expr {$u_load + $dummy_dx}] [expr {$cell_y + $dummy_dy}]
+    }
 }
 
 # PHASE WIRES
-# The shifters' pitch is wider than the ring's by delta, so shifter j sits delta * (j - 2) from
-# its tap. Each wire runs right by delta * j / 2 + 0.15 on track a and back left on track b: all
-# five have the same length, the same three metal2 legs and the same six vias. The metal3 legs
-# are 0.4 um wide and padded at the corners, which gives the shortest their minimum area.
-set delta [expr {$shifter_width - $ring_pitch}]
-set track_pa [expr {$ring_y + 0.8}]
-set track_pb [expr {$ring_y + 1.6}]
-for {set j 0} {$j < 5} {incr j} {
-    lassign [lindex $tap $j] xt yt
-    lassign [lindex $shifter_in $j] xi yi
-    set xm [expr {$xt + $delta * $j / 2.0 + 0.15}]
-    via 1 $xt $yt
-    vertical metal2 $xt $yt $track_pa
-    via2_wide $xt $track_pa
-    horizontal metal3 $track_pa $xt $xm 0.4
-    via2_wide $xm $track_pa
-    vertical metal2 $xm $track_pa $track_pb
-    via2_wide $xm $track_pb
-    horizontal metal3 $track_pb $xm $xi 0.4
-    via2_wide $xi $track_pb
-    vertical metal2 $xi $track_pb $yi
-    via 1 $xi $yi
+# Each wire leaves its tap on metal4, turns up or down on metal5 in its own channel and reaches its
+# shifter on metal4. The metal5 leg is extended beyond its tap end so that all five wires have the
+# length of the longest and the same vias. The channels lie 1.5 um apart over the rail buses,
+# because neighbouring phases switch against each other.
+for {set k 0} {$k < 5} {incr k} {
+    set ::side [lindex $tile_side $k]
+    set ::edge [expr {$side > 0 ? $right_edge : $left_edge}]
+    set phase [lindex $order $k]
+    lassign [transform 270 $ring_x $ring_y $tap($phase)] xt yt
+    set pin [tpin v $u_shifter [expr {[lindex $tile_base $k] + $gap + $shifter_top}] $shifter(in)]
+    set xi [gx [x $pin]]
+    set yi [y $pin]
+    set lane [expr {$side > 0 ? $k / 2 : ($k - 1) / 2}]
+    set xc [expr {$::edge - $side * (0.4 + 1.5 * $lane)}]
+    lappend wire [list $xt $yt $xc $xi $yi]
+    lappend length [expr {abs($xi - $xt) + abs($yi - $yt)}]
+}
+set longest [tcl::mathfunc::max {*}$length]
+for {set k 0} {$k < 5} {incr k} {
+    lassign [lindex $wire $k] xt yt xc xi yi
+    set stub [expr {$longest - [lindex $length $k]}]
+    set away [expr {$yi >= $yt ? -1 : 1}]
+    stack_to_metal4 $xt $yt
+    horizontal metal4 $yt $xt $xc
+    via 4 $xc $yt
+    vertical metal5 $xc $yi [expr {$yt + $away * $stub}]
+    via 4 $xc $yi
+    horizontal metal4 $yi $xc $xi
+    stack_to_metal4 $xi $yi
 
     # The phase's name in the top cell too, where a flat extraction keeps it for the benches
-    port_label p[lindex $phase_of $j] metal3 [expr {($xt + $xm) / 2.0}] $track_pa
+    port_label p[lindex $order $k] metal4 [expr {($xt + $xc) / 2.0}] $yt
 }
 
-# OUTPUT PAIRS
-# Pair j leaves its shifter low_half either side of its centre and reaches its sampler high_half
-# either side. Going right by a on band a and left by b on band b, with a + b equal for every
-# pair, gives five pairs of one length without a crossing. The middle legs sit mid_half either
-# side, the mean of the two ends, so that out and outb are equally long too.
-set pair_shift [expr {$sampler_pitch - $shifter_width}]
-set extra 1.0
-set inp_y [expr {$sampler_y + [y $sampler(inp)]}]
-set inn_y [expr {$sampler_y + [y $sampler(inn)]}]
-for {set j 0} {$j < 5} {incr j} {
-    set start [expr {$shifter_y + [y $shifter(out)]}]
-    set low [expr {([x [lindex $shifter_out $j]] + [x [lindex $shifter_outb $j]]) / 2.0}]
-    set high [expr {[lindex $sampler_origin $j] + $pin_centre}]
-    set middle [expr {$low + $pair_shift * $j / 2.0 + $extra}]
-    set ya [expr {$band_a + (4 - $j) * $track_pitch}]
-    set yb [expr {$band_b + $j * $track_pitch}]
-    # side -1 is out (o), +1 is outb (ob)
-    foreach side {-1 1} end_y [list $inp_y $inn_y] {
-        set x1 [expr {$low + $side * $low_half}]
-        set x2 [expr {$middle + $side * $mid_half}]
-        set x3 [expr {$high + $side * $high_half}]
-        set y1 [expr {$ya - $side * $track_half}]
-        set y2 [expr {$yb + $side * $track_half}]
-        vertical metal2 $x1 $start $y1
-        via 2 $x1 $y1
-        horizontal metal3 $y1 $x1 $x2
-        via 2 $x2 $y1
-        vertical metal2 $x2 $y1 $y2
-        via 2 $x2 $y2
-        horizontal metal3 $y2 $x2 $x3
-        via 2 $x3 $y2
-        vertical metal2 $x3 $y2 $end_y
-        via 1 $x3 $end_y
+# TILE WIRING
+set right_spine [expr {$u_outer + 1.0}]
+set u_vss_bus [expr {$right_spine + 1.0}]
+set u_vdd_bus [expr {$u_vss_bus + $bus_width + 1.0}]
+set u_port [expr {$u_vdd_bus + $bus_width + 2.0}]
+set u_gap [expr {$shifter_right - $shifter_left + $slot_gap / 2.0}]
+set u_strap [expr {$u_load + ([x $delay(A)] + [x $delay(X)]) / 2.0}]
+
+for {set k 0} {$k < 5} {incr k} {
+    set ::side [lindex $tile_side $k]
+    set ::edge [expr {$side > 0 ? $right_edge : $left_edge}]
+    set phase [lindex $order $k]
+    set base [lindex $tile_base $k]
+    set shifter_y [expr {$base + $gap + $shifter_top}]
+    set sampler_y [expr {$base + $gap - $sampler_bottom}]
+    set cell_y [expr {$base + $gap - [y $delay(VSS)]}]
+
+    # OUTPUT PAIR
+    # out runs on the upper track to inp with a branch up to the load pin, outb on the lower
+    # track to inn, and neither crosses the other.
+    set upper [expr {$base + 1.2}]
+    set lower [expr {$base + 0.3}]
+    lassign [tpin v $u_shifter $shifter_y $shifter(out)] uo yo
+    lassign [tpin v $u_shifter $shifter_y $shifter(outb)] uob yob
+    lassign [tpin 0 $u_sampler $sampler_y $sampler(inp)] up yp
+    lassign [tpin 0 $u_sampler $sampler_y $sampler(inn)] un yn
+    lassign [tpin 0 $u_load $cell_y $delay(A)] ua ya
+    tvertical metal2 $uo $yo $upper
+    thorizontal metal2 $upper $uo $up
+    tvertical metal2 $up $upper $yp
+    tvia 1 $up $yp
+    tvertical metal2 $ua $upper $ya
+    tvia 1 $ua $ya
+    tvertical metal2 $uob $yob $lower
+    thorizontal metal2 $lower $uob $un
+    tvertical metal2 $un $lower $yn
+    tvia 1 $un $yn
+
+    # CLOCK TAP
+    lassign [tpin 0 $u_sampler $sampler_y $sampler(clk)] uc yc
+    set tap_y [expr {$base + 0.75}]
+    tvia 3 $right_spine $tap_y
+    thorizontal metal3 $tap_y $uc $right_spine
+    tvertical metal3 $uc $tap_y $yc
+    lappend spine_ends $tap_y
+
+    # SAMPLER OUTPUT AND RING CLOCK
+    # Up to metal5 and out at the tile's outer edge
+    lassign [tpin 0 $u_sampler $sampler_y $sampler(q)] uq yq
+    via2_wide [gx $uq] $yq
+    via 3 [gx $uq] $yq
+    pad metal4 [gx $uq] $yq 0.4 0.4
+    via 4 [gx $uq] $yq
+    set port_x [gx $u_port]
+    horizontal metal5 $yq [gx $uq] $port_x
+    port_label s$phase metal5 $port_x $yq
+    if {$phase == 0} {
+        lassign [tpin 0 $u_load $cell_y $delay(X)] ux yx
+        stack_to_metal5 [gx $ux] $yx
+        horizontal metal5 $yx [gx $ux] $port_x
+        port_label ring_clk metal5 $port_x $yx
     }
-    set x_inp [expr {$high - $high_half}]
-    set delay_a [transform 180 [lindex $delay_origin $j] $delay_top [lindex $load_pin $j]]
-    via 1 $x_inp [y $delay_a]
+
+    # RAILS
+    # The shifter's vring rail goes in to the ring's bus. Its vdd rail steps across the gap on
+    # metal1 to the load cell's, its vss rail on metal2 down to the load cell's, and the load cell's
+    # rails join the sampler's, which run out to the outer buses.
+    set sh_vring [y [tpin v $u_shifter $shifter_y $shifter(vring)]]
+    set sh_vdd [y [tpin v $u_shifter $shifter_y $shifter(vdd)]]
+    set sh_vss [y [tpin v $u_shifter $shifter_y $shifter(vss)]]
+    set cell_vss [expr {$cell_y + [y $delay(VSS)]}]
+    set cell_vdd [expr {$cell_y + [y $delay(VDD)]}]
+    set sa_vss [expr {$sampler_y + [y $sampler(vss)]}]
+    set sa_vdd [expr {$sampler_y + [y $sampler(vdd)]}]
+    lappend rails(vring,$side) $sh_vring
+
+    trect metal1 [expr {-$ring_gap - $bus_width}] [expr {$sh_vring - 0.15}] 0.3 [expr {$sh_vring + 0.15}]
+    lassign [lsort -real [list [gx [expr {-$ring_gap - $bus_width}]] [gx -$ring_gap]]] bx1 bx2
+    bus_vias $bx1 $bx2 [expr {$sh_vring - 0.15}] [expr {$sh_vring + 0.15}]
+
+    set u_inner [expr {$shifter_right - $shifter_left - 0.3}]
+    trect metal1 $u_inner [expr {$sh_vdd - 0.15}] [expr {$u_gap + 0.15}] [expr {$sh_vdd + 0.15}]
+    trect metal1 [expr {$u_gap - 0.15}] [expr {$sh_vdd - 0.15}] [expr {$u_gap + 0.15}] [expr {$cell_vdd + 0.15}]
+    trect metal1 [expr {$u_gap - 0.15}] [expr {$cell_vdd - 0.2}] [expr {$u_strap + 0.3}] [expr {$cell_vdd + 0.2}]
+
+    trect metal1 $u_inner [expr {$sh_vss - 0.15}] [expr {$u_gap + 0.15}] [expr {$sh_vss + 0.15}]
+    tvia 1 $u_gap $sh_vss
+    tvertical metal2 $u_gap $cell_vss $sh_vss
+    tvia 1 $u_gap $cell_vss
+    trect metal1 [expr {$u_gap - 0.15}] [expr {$cell_vss - 0.2}] [expr {$u_sampler + $sampler_left + 0.3}] [expr {$cell_vss + 0.2}]
+
+    trect metal1 [expr {$u_strap - 0.3}] [expr {$sa_vdd - 0.2}] [expr {$u_sampler + $sampler_left + 0.3}] [expr {$sa_vdd + 0.2}]
+    tvia 1 $u_strap $cell_vdd
+    tvertical metal2 $u_strap $cell_vdd $sa_vdd
+    tvia 1 $u_strap $sa_vdd
+
+    set u_edge [expr {$u_outer - 0.3}]
+    trect metal1 $u_edge [expr {$sa_vss - 0.2}] [expr {$u_vss_bus + $bus_width}] [expr {$sa_vss + 0.2}]
+    lassign [lsort -real [list [gx $u_vss_bus] [gx [expr {$u_vss_bus + $bus_width}]]]] bx1 bx2
+    bus_vias $bx1 $bx2 [expr {$sa_vss - 0.2}] [expr {$sa_vss + 0.2}]
+    trect metal1 $u_edge [expr {$sa_vdd - 0.2}] [expr {$u_vdd_bus + $bus_width}] [expr {$sa_vdd + 0.2}]
+    lassign [lsort -real [list [gx $u_vdd_bus] [gx [expr {$u_vdd_bus + $bus_width}]]]] bx1 bx2
+    bus_vias $bx1 $bx2 [expr {$sa_vdd - 0.2}] [expr {$sa_vdd + 0.2}]
 }
 
-# CLOCK
-# A metal4 spine under the delay cells with one equal metal3 tap up to each sampler's clk bar
-set clk_first [expr {[lindex $sampler_origin 0] + [x $sampler(clk)]}]
-set clk_last [expr {[lindex $sampler_origin 4] + [x $sampler(clk)]}]
-set clk_y [expr {$sampler_y + [y $sampler(clk)]}]
-horizontal metal4 $spine_y $clk_first $clk_last
-for {set j 0} {$j < 5} {incr j} {
-    set xc [expr {[lindex $sampler_origin $j] + [x $sampler(clk)]}]
-    via 3 $xc $spine_y
-    vertical metal3 $xc $spine_y $clk_y
+# BUSES AND STRAPS
+# Each side has its clock spine and its vss and vdd buses outside the samplers. The vss buses meet
+# under the lowest tile and the vdd buses over the highest, the two clock spines under everything.
+set bottom [expr {[tcl::mathfunc::min {*}$tile_base] - 1.2}]
+set top [expr {[tcl::mathfunc::max {*}$tile_base] + $pitch + 0.6}]
+set clk_y [expr {$bottom - 1.8}]
+foreach side {1 -1} {
+    set ::side $side
+    set ::edge [expr {$side > 0 ? $right_edge : $left_edge}]
+    set mine {}
+    for {set k 0} {$k < 5} {incr k} {
+        if {[lindex $tile_side $k] == $side} {
+            lappend mine [lindex $spine_ends $k]
+        }
+    }
+    tvertical metal4 $right_spine $clk_y [tcl::mathfunc::max {*}$mine]
+    trect metal2 $u_vss_bus [expr {$bottom - 0.5}] [expr {$u_vss_bus + $bus_width}] [expr {$top - 1.5}]
+    trect metal2 $u_vdd_bus [expr {$bottom + 1.5}] [expr {$u_vdd_bus + $bus_width}] [expr {$top + 0.5}]
+    set low [tcl::mathfunc::min {*}$rails(vring,$side)]
+    set high [tcl::mathfunc::max {*}$rails(vring,$side)]
+    trect metal2 [expr {-$ring_gap - $bus_width}] [expr {$low - 0.5}] [expr {-$ring_gap}] [expr {$high + 0.5}]
+    lappend vss_ends [gx $u_vss_bus] [gx [expr {$u_vss_bus + $bus_width}]]
+    lappend vdd_ends [gx $u_vdd_bus] [gx [expr {$u_vdd_bus + $bus_width}]]
+    lappend spines [gx $right_spine]
 }
+horizontal metal4 $clk_y {*}$spines
+rect metal2 [tcl::mathfunc::min {*}$vss_ends] [expr {$bottom - 0.5}] [tcl::mathfunc::max {*}$vss_ends] [expr {$bottom + 0.5}]
+rect metal2 [tcl::mathfunc::min {*}$vdd_ends] [expr {$top - 0.5}] [tcl::mathfunc::max {*}$vdd_ends] [expr {$top + 0.5}]
 
-# SAMPLER OUTPUTS
-# Up from q to metal5 and over the top of the row
-set top_edge [expr {$sampler_y + $sampler_top + 1.5}]
-for {set j 0} {$j < 5} {incr j} {
-    lassign [transform 0 [lindex $sampler_origin $j] $sampler_y $sampler(q)] xq yq
-    via2_wide $xq $yq
-    via 3 $xq $yq
-    pad metal4 $xq $yq 0.4 0.4
-    via 4 $xq $yq
-    vertical metal5 $xq $yq $top_edge
-    port_label s[lindex $phase_of $j] metal5 $xq $top_edge
-}
-
-# SUPPLY BUSES
-# vdd on the left and vss on the right, 2 um of metal2 each, joined to the rails of each row by
-# metal1 and a block of vias
-set row_left [expr {[lindex $sampler_origin 0] + $sampler_left}]
-set row_right [expr {[lindex $sampler_origin 4] + $sampler_right}]
-set vdd_bus [expr {$row_left - 4.0}]
-set vss_bus [expr {$row_right + 2.0}]
-set bus_width 2.0
-set ring_vss_y [expr {$ring_y - ($ring_top + $ring_bottom) / 2.0}]
-set sampler_vdd [expr {$sampler_y + [y $sampler(vdd)]}]
-set sampler_vss [expr {$sampler_y + [y $sampler(vss)]}]
-set shifter_vdd [expr {$shifter_y + [y $shifter(vdd)]}]
-set shifter_vss [expr {$shifter_y + [y $shifter(vss)]}]
-set shifter_vring [expr {$shifter_y + [y $shifter(vring)]}]
-set shifter_row_left [expr {[lindex $shifter_origin 0] - $shifter_right}]
-set shifter_row_right [lindex $shifter_origin 4]
-set delay_vdd [expr {$delay_top - $delay_height}]
-
-rect metal2 $vdd_bus [expr {$shifter_vdd - 0.5}] [expr {$vdd_bus + $bus_width}] [expr {$sampler_vdd + 0.5}]
-rect metal1 $vdd_bus [expr {$sampler_vdd - 0.25}] $row_right [expr {$sampler_vdd + 0.25}]
-rect metal1 $vdd_bus [expr {$shifter_vdd - 0.15}] $shifter_row_left [expr {$shifter_vdd + 0.15}]
-bus_vias $vdd_bus [expr {$vdd_bus + $bus_width}] [expr {$sampler_vdd - 0.25}] [expr {$sampler_vdd + 0.25}]
-bus_vias $vdd_bus [expr {$vdd_bus + $bus_width}] [expr {$shifter_vdd - 0.25}] [expr {$shifter_vdd + 0.25}]
-rect metal1 $vdd_bus [expr {$shifter_vdd - 0.25}] [expr {$vdd_bus + $bus_width}] [expr {$shifter_vdd + 0.25}]
-
-# The delay cells' vss rail and the samplers' own share one strip of metal1.
-rect metal1 $row_left [expr {$delay_top - 0.22}] [expr {$vss_bus + $bus_width}] [expr {$sampler_vss + 0.25}]
-rect metal2 $vss_bus [expr {$ring_vss_y - 0.5}] [expr {$vss_bus + $bus_width}] [expr {$sampler_vss + 0.25}]
-bus_vias $vss_bus [expr {$vss_bus + $bus_width}] [expr {$delay_top - 0.22}] [expr {$sampler_vss + 0.25}]
-rect metal1 $shifter_row_right [expr {$shifter_vss - 0.15}] [expr {$vss_bus + $bus_width}] [expr {$shifter_vss + 0.15}]
-rect metal1 $vss_bus [expr {$shifter_vss - 0.25}] [expr {$vss_bus + $bus_width}] [expr {$shifter_vss + 0.25}]
-bus_vias $vss_bus [expr {$vss_bus + $bus_width}] [expr {$shifter_vss - 0.25}] [expr {$shifter_vss + 0.25}]
-rect metal1 [expr {$ring_x + $ring_right - 0.5}] [expr {$ring_vss_y - 0.5}] [expr {$vss_bus + $bus_width}] [expr {$ring_vss_y + 0.5}]
-bus_vias $vss_bus [expr {$vss_bus + $bus_width}] [expr {$ring_vss_y - 0.5}] [expr {$ring_vss_y + 0.5}]
-
-# The delay cells' vdd rails join the vdd bus.
-rect metal1 $vdd_bus [expr {$delay_vdd - 0.22}] [lindex $delay_origin 4] [expr {$delay_vdd + 0.22}]
-bus_vias $vdd_bus [expr {$vdd_bus + $bus_width}] [expr {$delay_vdd - 0.22}] [expr {$delay_vdd + 0.22}]
-
-# RING RAIL AND WELL
-# vring leaves the ring downwards on metal2 and climbs on its own bus to the shifters' vring rail.
-set vring_bus [expr {$ring_x + $ring_left - 2.5}]
-set below [expr {$ring_y - $ring_top - 1.0}]
-lassign [transform v $ring_x $ring_y $ring(vring)] xr yr
+# RING RAIL, GROUND AND WELL
+# vring leaves the ring towards its far side, as its strip's own run does, straight into the left
+# bus, which a strap over the ring's upper end joins to the right bus. The ground border's lower
+# end drops to the vss strap. The well goes down the middle on metal3, under the phase wires.
+set ring_lower $ring_y
+set ring_upper [expr {$ring_y + $ring_right}]
+set left_bus [expr {$left_edge + $ring_gap + $bus_width / 2.0}]
+set right_bus [expr {$right_edge - $ring_gap - $bus_width / 2.0}]
+lassign [transform 270 $ring_x $ring_y $ring(vring)] xr yr
 via 1 $xr $yr
-vertical metal2 $xr $yr $below
-horizontal metal2 $below $vring_bus $xr
-rect metal2 [expr {$vring_bus - 0.5}] [expr {$below - 0.5}] [expr {$vring_bus + 0.5}] [expr {$shifter_vring + 0.25}]
-rect metal1 [expr {$vring_bus - 0.5}] [expr {$shifter_vring - 0.15}] $shifter_row_left [expr {$shifter_vring + 0.15}]
-rect metal1 [expr {$vring_bus - 0.5}] [expr {$shifter_vring - 0.25}] [expr {$vring_bus + 0.5}] [expr {$shifter_vring + 0.25}]
-bus_vias [expr {$vring_bus - 0.5}] [expr {$vring_bus + 0.5}] [expr {$shifter_vring - 0.25}] [expr {$shifter_vring + 0.25}]
+horizontal metal2 $yr $left_bus $xr
+set strap_y [expr {$ring_upper + 1.0}]
+rect metal2 [expr {$left_bus - $bus_width / 2.0}] [expr {$strap_y - 0.4}] [expr {$right_bus + $bus_width / 2.0}] [expr {$strap_y + 0.4}]
 
-# The well is tapped 4 um along its strip from the label, clear of the vring via above it.
-lassign [transform v $ring_x $ring_y $ring(well)] xw yw
-set xw [expr {$xw + 4.0}]
+set ring_far [expr {$ring_x - ($ring_top - $ring_bottom)}]
+bus_vias [expr {$ring_far + 1.5}] [expr {$ring_x - 1.5}] [expr {$ring_lower + 0.05}] [expr {$ring_lower + 0.45}]
+rect metal2 [expr {$ring_far + 1.5}] $bottom [expr {$ring_x - 1.5}] [expr {$ring_lower + 0.45}]
+
+lassign [transform 270 $ring_x $ring_y $ring(well)] xw yw
+set yw [expr {$yw - 4.0}]
 via 1 $xw $yw
-vertical metal2 $xw $yw [expr {$below - 1.0}]
-
-# RING CLOCK
-# From xb0's output up to metal4 and out on the right
-set xb0 [lsearch $phase_of 0]
-lassign [transform 180 [lindex $delay_origin $xb0] $delay_top $delay(X)] xx yx
-via 1 $xx $yx
-via 2 $xx $yx
-pad metal2 $xx $yx 0.4 0.4
-pad metal3 $xx $yx 0.4 0.4
-via 3 $xx $yx
-horizontal metal4 $yx $xx [expr {$vss_bus + $bus_width + 1.0}]
+pad metal2 $xw $yw 0.4 0.4
+via2_wide $xw $yw
+set well_end [expr {$clk_y - 1.5}]
+vertical metal3 $xw $yw $well_end
 
 # PORTS
-port_label vdd metal2 [expr {$vdd_bus + 1.0}] [expr {$sampler_vdd - 2.0}]
-port_label vss metal2 [expr {$vss_bus + 1.0}] [expr {$sampler_vss - 3.0}]
-port_label vring metal2 $vring_bus $below
-port_label well metal2 $xw [expr {$below - 1.0}]
-port_label clk metal4 [expr {($clk_first + $clk_last) / 2.0 + 1.0}] $spine_y
-port_label ring_clk metal4 [expr {$vss_bus + $bus_width + 1.0}] $yx
+port_label vdd metal2 [expr {$right_edge + $u_vdd_bus + 0.4}] $top
+port_label vss metal2 [expr {$right_edge + $u_vss_bus + 0.4}] $bottom
+port_label vring metal2 $right_bus $strap_y
+port_label well metal3 $xw $well_end
+port_label clk metal4 $ring_x $clk_y
 
 # CHECK AND WRITE
 select top cell
