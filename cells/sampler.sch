@@ -6,7 +6,7 @@ S {}
 E {}
 T {StrongARM latch: evaluates while clk is high, all four internal nodes precharged to vdd while clk is low} -560 -560 0 0 0.3 0.3 {}
 T {set_b and reset_b each drive one inverter, and a NOR SR latch on set and reset holds q and qb through the precharge half of the period} -560 -530 0 0 0.3 0.3 {}
-T {inputs arrive at full vdd swing, so one input device is off at a clean sample; the offset is still held to 50 mV in every mismatch sample} -560 -500 0 0 0.3 0.3 {}
+T {inputs are the level shifter's out and outb, which cross near 1.1 V; the offset is held to 50 mV at that common mode in every mismatch sample} -560 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -800 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -800 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -800 -230 0 0 {name=p3 lab=clk}
@@ -14,23 +14,23 @@ C {ipin.sym} -800 -200 0 0 {name=p4 lab=inp}
 C {ipin.sym} -800 -170 0 0 {name=p5 lab=inn}
 C {opin.sym} -700 -300 0 0 {name=p6 lab=q}
 C {opin.sym} -700 -270 0 0 {name=p7 lab=qb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 270 0 0 {name=l2 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 330 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {tail 1u: the bench holds both inputs near mid-rail, where at ss, -20 C, 1.08 V the pair runs close to threshold; with 0.3u the drawn sampler took 2.3 ns to decide} 40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 150 0 0 {name=M1 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 0.3u/0.5u: the inputs sit near 1.1 V, where a strong tail leaves the pair at a large overdrive and little gain ahead of the latch. The weak tail lets the tail node rise and takes the decision to about 1.5 ns at ss} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 150 0 0 {name=M1 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 150 0 0 {name=l5 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -180 120 0 0 {name=l6 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} -180 180 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -180 150 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=M2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=M2 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 150 0 0 {name=l9 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 220 120 0 0 {name=l10 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 220 180 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 150 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {input pair 2u/0.26u for matching: at 1u/0.13u its mismatch gave 14 mV of the 23 mV offset sigma. The wider pair also draws more current at ss, where the inputs sit near threshold, and its gain keeps a few aF of wiring imbalance on set_b and reset_b to a few mV of offset} 240 190 0 0 0.2 0.2 {}
+T {input pair 1u/0.26u, half the gate area of 2u/0.26u, so out and outb move about half the charge into it (3.5 against 6.3 fC per rising edge, extracted, tt). At 0.5u/0.26u the pair alone gave 19 mV of offset sigma, too much for the 50 mV row} 240 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M3 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 0 0 0 {name=l13 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} -180 -30 0 0 {name=l14 sig_type=std_logic lab=set_b}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 180 -150 0 0 {name=l25 sig_type=std_logic lab=set_b}
 C {lab_pin.sym} 220 -180 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -120 0 0 {name=l27 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 220 -150 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {latch NMOS 1u/0.26u: at 0.5u/0.13u their mismatch reached the input almost undivided and gave the largest share of the offset (18 mV sigma). The PMOS pair adds about 3 mV and stays at 0.5u for regeneration at ss, -20 C, 1.08 V} 240 -190 0 0 0.2 0.2 {}
+T {latch NMOS 1u/0.26u: near the 1.1 V input common mode their mismatch is the largest share of the offset (22 mV sigma with the former 1u/0.13u tail), so they do not shrink with the pair. The PMOS pair adds about 7 mV and stays at 0.5u for regeneration at ss, -20 C, 1.08 V} 240 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 -300 0 0 {name=l29 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -380 -330 0 0 {name=l30 sig_type=std_logic lab=vdd}

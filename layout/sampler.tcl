@@ -9,8 +9,8 @@ proc device {name type width length} {
 }
 
 device sampler_n150 sg13_lv_nmos 0.15 0.13
-device sampler_n1000 sg13_lv_nmos 1.0 0.13
-device sampler_input sg13_lv_nmos 2.0 0.26
+device sampler_tail sg13_lv_nmos 0.3 0.5
+device sampler_input sg13_lv_nmos 1.0 0.26
 device sampler_latch sg13_lv_nmos 1.0 0.26
 device sampler_bypass sg13_lv_nmos 0.3 1.0
 device sampler_p150 sg13_lv_pmos 0.15 0.13
@@ -66,8 +66,8 @@ proc polycontact {x y} {
 # Places a device with its centre at (x, y). orient is 0, h (mirrored left to right) or 90.
 proc place {cell x y orient} {
     set half(sampler_n150) {0.435 0.255}
-    set half(sampler_n1000) {0.405 0.68}
-    set half(sampler_input) {0.47 1.18}
+    set half(sampler_tail) {0.59 0.33}
+    set half(sampler_input) {0.47 0.68}
     set half(sampler_latch) {0.47 0.68}
     set half(sampler_bypass) {0.84 0.33}
     set half(sampler_p150) {0.745 0.46}
@@ -104,20 +104,20 @@ proc gatecontact {xg yedge xc yc} {
 # that it drives, so only the StrongARM cross links and the NOR feedback cross the axis.
 set rail_vss 0.25
 set gate_in 0.9                  ;# input gate contacts and the clk bar
-set row_in 2.4
-set tail 3.55                    ;# metal2 bar
-set mid 4.04                     ;# metal1 and metal2 run of mid_p and mid_n
-set row_n 4.85
-set cross_gate 5.65              ;# gate contacts of the cross-coupled pair
-set gap 5.9                      ;# the other gate contacts and the set and reset runs
-set link 6.15                    ;# cross links of set_b and reset_b
-set row_p 6.7
-set gate_p 7.3                   ;# precharge gate contacts
-set rail_vdd 9.2
+set row_in 1.9
+set tail 2.55                    ;# metal2 bar
+set mid 3.04                     ;# metal1 and metal2 run of mid_p and mid_n
+set row_n 3.85
+set cross_gate 4.65              ;# gate contacts of the cross-coupled pair
+set gap 4.9                      ;# the other gate contacts and the set and reset runs
+set link 5.15                    ;# cross links of set_b and reset_b
+set row_p 5.7
+set gate_p 6.3                   ;# precharge gate contacts
+set rail_vdd 8.2
 set edge 7.0                     ;# half width of the rails and wells
 
 # Metal3 tracks above row_p. q and qb cross the axis on different tracks, with clk between them.
-array set track {q 7.75 clk 8.2 qb 8.65}
+array set track {q 6.75 clk 7.2 qb 7.65}
 
 # SUPPLY RAILS AND TIES
 rect metal1 -$edge [expr {$rail_vss - 0.25}] $edge [expr {$rail_vss + 0.25}]
@@ -134,12 +134,12 @@ for {set k 0} {$k < 36} {incr k} {
 # TAIL DEVICE ON THE AXIS
 # XM0 is turned so that its drain (tail) faces up and its source faces the vss rail, and its
 # gate is contacted on both sides, which keeps it symmetric about the axis.
-place sampler_n1000 0 $row_in 90
+place sampler_tail 0 $row_in 90
 rect poly -0.85 [expr {$row_in - 0.065}] 0.85 [expr {$row_in + 0.065}]
-pad metal1 0 [expr {$row_in + 0.255}] 0.3 0.3
-rect metal1 -0.3 [expr {$row_in - 0.2}] 0.3 $rail_vss
-via 1 0 [expr {$row_in + 0.255}]
-vertical metal2 0 [expr {$row_in + 0.255}] $tail
+pad metal1 0 [expr {$row_in + 0.44}] 0.3 0.3
+rect metal1 -0.3 [expr {$row_in - 0.35}] 0.3 $rail_vss
+via 1 0 [expr {$row_in + 0.44}]
+vertical metal2 0 [expr {$row_in + 0.44}] $tail
 foreach x {-0.85 0.85} {
     polycontact $x $row_in
     via 1 $x $row_in
@@ -198,10 +198,10 @@ proc half {s} {
         via 1 [expr {$s * $u}] $row_in
         vertical metal2 [expr {$s * $u}] $row_in $tail
     }
-    gatecontact [expr {$s * 1.7}] [expr {$row_in - 1.0}] [expr {$s * 1.7}] $gate_in
+    gatecontact [expr {$s * 1.7}] [expr {$row_in - 0.5}] [expr {$s * 1.7}] $gate_in
     # The input gate is twice as wide as the contact strip, so the strip is widened to match, to
     # avoid a notch under the poly spacing.
-    rect poly [expr {$s * 1.7 - 0.13}] $gate_in [expr {$s * 1.7 + 0.13}] [expr {$row_in - 1.0}]
+    rect poly [expr {$s * 1.7 - 0.13}] $gate_in [expr {$s * 1.7 + 0.13}] [expr {$row_in - 0.5}]
     gatecontact [expr {$s * 3.3}] [expr {$row_in - 0.15}] [expr {$s * 3.3}] $gate_in
 
     # mid_p from the input drains to XM3's source on metal1
