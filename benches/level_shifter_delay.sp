@@ -25,24 +25,30 @@ xls2 vdd_shift vring_shift 0 p2 o2 ob2 level_shifter
 xls3 vdd_shift vring_shift 0 p3 o3 ob3 level_shifter
 xls4 vdd_shift vring_shift 0 p4 o4 ob4 level_shifter
 
-* OUTPUT WIRES
-* Each sampler sits beside its shifter, so a pair carries about 1 fF to ground on each wire and
-* 0.3 fF between the two.
-cw0 o0 0 1f
-cwb0 ob0 0 1f
-cwp0 o0 ob0 0.3f
-cw1 o1 0 1f
-cwb1 ob1 0 1f
-cwp1 o1 ob1 0.3f
-cw2 o2 0 1f
-cwb2 ob2 0 1f
-cwp2 o2 ob2 0.3f
-cw3 o3 0 1f
-cwb3 ob3 0 1f
-cwp3 o3 ob3 0.3f
-cw4 o4 0 1f
-cwb4 ob4 0 1f
-cwp4 o4 ob4 0.3f
+* OUTPUT AND PHASE WIRES
+* The worst pair of the drawn core's extraction less what the shifter, sampler and load cells
+* hold themselves: 2.1 fF on out and 2.55 fF on outb, 0.85 fF of it between the two. Each phase
+* carries 1.15 fF between the ring's own wiring and the shifter's input.
+cw0 o0 0 1.25f
+cwb0 ob0 0 1.7f
+cwp0 o0 ob0 0.85f
+cw1 o1 0 1.25f
+cwb1 ob1 0 1.7f
+cwp1 o1 ob1 0.85f
+cw2 o2 0 1.25f
+cwb2 ob2 0 1.7f
+cwp2 o2 ob2 0.85f
+cw3 o3 0 1.25f
+cwb3 ob3 0 1.7f
+cwp3 o3 ob3 0.85f
+cw4 o4 0 1.25f
+cwb4 ob4 0 1.7f
+cwp4 o4 ob4 0.85f
+cph0 p0 0 1.15f
+cph1 p1 0 1.15f
+cph2 p2 0 1.15f
+cph3 p3 0 1.15f
+cph4 p4 0 1.15f
 
 * SAMPLERS
 * Each window holds one rising and one falling edge of the 10 MHz clock, so the edges are measured

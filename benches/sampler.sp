@@ -18,8 +18,13 @@ xshift vdd vring 0 in out outb level_shifter
 
 * The core's wire on each output, and a second sampler as the shifter's load. Its clock is high
 * from 1 ns, so both edges meet an evaluating input pair, as in the level shifter's own bench.
-cwire_out out 0 1f
-cwire_outb outb 0 1f
+* The wires are the worst pair of the drawn core's extraction less what the cells hold themselves
+* (2.1 fF on out, 2.55 fF on outb, 0.85 fF of it between the two). The gate pair of the delay
+* cell or its dummy on out stands here as 1.5 fF.
+cwire_out out 0 1.25f
+cwire_outb outb 0 1.7f
+cwire_pair out outb 0.85f
+cpin out 0 1.5f
 vclk_load clk_load 0 pulse(0 {vdd} 1n 100p 100p 30n 60n)
 vprobe out load_inp 0
 xload vdd 0 clk_load load_inp outb load_q load_qb sampler

@@ -394,6 +394,8 @@ for {set k 0} {$k < 5} {incr k} {
 # BUSES AND STRAPS
 # Each side has its clock spine and its vss and vdd buses outside the samplers. The vss buses meet
 # under the lowest tile and the vdd buses over the highest, the two clock spines under everything.
+set ring_upper [expr {$ring_y + $ring_right}]
+set strap_y [expr {$ring_upper + 1.0}]
 set bottom [expr {[tcl::mathfunc::min {*}$tile_base] - 1.2}]
 set top [expr {[tcl::mathfunc::max {*}$tile_base] + $pitch + 0.6}]
 set clk_y [expr {$bottom - 1.8}]
@@ -409,8 +411,8 @@ foreach side {1 -1} {
     tvertical metal4 $right_spine $clk_y [tcl::mathfunc::max {*}$mine]
     trect metal2 $u_vss_bus [expr {$bottom - 0.5}] [expr {$u_vss_bus + $bus_width}] [expr {$top - 1.5}]
     trect metal2 $u_vdd_bus [expr {$bottom + 1.5}] [expr {$u_vdd_bus + $bus_width}] [expr {$top + 0.5}]
-    set low [tcl::mathfunc::min {*}$rails(vring,$side)]
-    set high [tcl::mathfunc::max {*}$rails(vring,$side)]
+    set low [tcl::mathfunc::min {*}$rails(vring,$side) $strap_y]
+    set high [tcl::mathfunc::max {*}$rails(vring,$side) $strap_y]
     trect metal2 [expr {-$ring_gap - $bus_width}] [expr {$low - 0.5}] [expr {-$ring_gap}] [expr {$high + 0.5}]
     lappend vss_ends [gx $u_vss_bus] [gx [expr {$u_vss_bus + $bus_width}]]
     lappend vdd_ends [gx $u_vdd_bus] [gx [expr {$u_vdd_bus + $bus_width}]]
@@ -425,13 +427,11 @@ rect metal2 [tcl::mathfunc::min {*}$vdd_ends] [expr {$top - 0.5}] [tcl::mathfunc
 # bus, which a strap over the ring's upper end joins to the right bus. The ground border's lower
 # end drops to the vss strap. The well goes down the middle on metal3, under the phase wires.
 set ring_lower $ring_y
-set ring_upper [expr {$ring_y + $ring_right}]
 set left_bus [expr {$left_edge + $ring_gap + $bus_width / 2.0}]
 set right_bus [expr {$right_edge - $ring_gap - $bus_width / 2.0}]
 lassign [transform 270 $ring_x $ring_y $ring(vring)] xr yr
 via 1 $xr $yr
 horizontal metal2 $yr $left_bus $xr
-set strap_y [expr {$ring_upper + 1.0}]
 rect metal2 [expr {$left_bus - $bus_width / 2.0}] [expr {$strap_y - 0.4}] [expr {$right_bus + $bus_width / 2.0}] [expr {$strap_y + 0.4}]
 
 set ring_far [expr {$ring_x - ($ring_top - $ring_bottom)}]
