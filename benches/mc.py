@@ -18,9 +18,13 @@ FIGURES = {
         ("f_hi_mhz", "MHz", None, None),
         ("phase_delay_ps", "ps", None, None),
         ("phase_spread_ps", "ps", None, None),
+        ("rise_interval_spread_ps", "ps", None, None),
+        ("fall_interval_spread_ps", "ps", None, None),
     ],
     "sampler": [
         ("offset_mv", "mV", -50, 50),
+        ("offset_ps", "ps", None, None),
+        ("vcm_v", "V", None, None),
         ("hysteresis_mv", "mV", None, None),
         ("decision_ns", "ns", None, 2),
     ],

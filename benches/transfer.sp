@@ -37,7 +37,10 @@ set wr_singlescale
 set wr_vecnames
 save clk valid count
 let tstop = tclock + 3 * tstep + 600n
-tran 200p $&tstop
+* The step is capped at 100 ps, as in the converter bench. Without the cap the tt run stopped with
+* "timestep too small" in the well diode at 2.935 us, on every rerun of the same deck (design
+* notes, Benches).
+tran 200p $&tstop 0 100p
 let clock = v(clk)
 wrdata transfer.dat clock valid count
 .endc

@@ -425,7 +425,9 @@ rect metal2 [tcl::mathfunc::min {*}$vdd_ends] [expr {$top - 0.5}] [tcl::mathfunc
 # RING RAIL, GROUND AND WELL
 # vring leaves the ring towards its far side, as its strip's own run does, straight into the left
 # bus, which a strap over the ring's upper end joins to the right bus. The ground border's lower
-# end drops to the vss strap. The well goes down the middle on metal3, under the phase wires.
+# end drops to the vss strap. The well leaves on metal3 from the upper end of its strip and goes
+# up, clear of the stages and of the clock strap under the column, because the input's own
+# current is measured in whole ring periods but not in whole clock periods.
 set ring_lower $ring_y
 set left_bus [expr {$left_edge + $ring_gap + $bus_width / 2.0}]
 set right_bus [expr {$right_edge - $ring_gap - $bus_width / 2.0}]
@@ -439,11 +441,11 @@ bus_vias [expr {$ring_far + 1.5}] [expr {$ring_x - 1.5}] [expr {$ring_lower + 0.
 rect metal2 [expr {$ring_far + 1.5}] $bottom [expr {$ring_x - 1.5}] [expr {$ring_lower + 0.45}]
 
 lassign [transform 270 $ring_x $ring_y $ring(well)] xw yw
-set yw [expr {$yw - 4.0}]
+set yw [expr {$ring_upper - 1.4}]
 via 1 $xw $yw
 pad metal2 $xw $yw 0.4 0.4
 via2_wide $xw $yw
-set well_end [expr {$clk_y - 1.5}]
+set well_end [expr {$top + 1.5}]
 vertical metal3 $xw $yw $well_end
 
 # PORTS

@@ -120,7 +120,9 @@ def table(vref, vdd):
 # windows between sample clock edges, as the logic counts them.
 
 def core_counts(vin, vref, vdd):
-    stop = FIRST_SAMPLE + AGREEMENT_SAMPLES * SAMPLE_PERIOD + 2e-9
+    # The run goes on past the last sample edge until the ring's next transition, which comes up
+    # to 2.4 ns later at ss with 1.1 V on the well; 30 ns is a whole period of the slowest ring.
+    stop = FIRST_SAMPLE + AGREEMENT_SAMPLES * SAMPLE_PERIOD + 30e-9
     name = f"agreement_{round(vin * 1000)}mv"
     folder = run_deck("agreement.sp", name, {"INPUT": vin, "STOP": f"{stop:.6g}"})
     data, time, phases = read_phases(folder / f"{name}.txt")

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import mc  # noqa: E402
 
 RING = {"f_lo_mhz": 118.0, "f_hi_mhz": 83.0, "phase_delay_ps": 700.0, "phase_spread_ps": 10.0,
-        "monotonic": 1}
+        "rise_interval_spread_ps": 80.0, "fall_interval_spread_ps": 40.0, "monotonic": 1}
 
 
 def ring_log(span, **changes):
