@@ -258,3 +258,79 @@ f840ce7; the fixes and the runs that cover them are this project's.
        used until phase_tracking holds with it at ff, which has not been run.
      - ``converter`` bench at ff, row phase_tracking (1 transition in the CI run of e0b964e);
        ``split`` bench.
+
+Cells sized for the core
+------------------------
+
+A review of main at f840ce7 ran the sampler, level shifter and ring benches and found the cells
+sized for bench conditions that the core never presents. Its findings C1 to C4 and the case P8
+of the second plan's review are below. The failing cases were measured at f840ce7 and
+reproduced here; the fixes and the runs that cover them are this project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The sampler bench held its inputs at vdd/2, and the input pair was made four times larger
+       for matching there, while in the core out crosses outb near 1 V, where 50 mV moves the
+       decision by about 12 ps at tt and 24 ps at ss. The pair's gate charge was a large share of
+       each shifter output's load.
+     - serious for the power aim
+     - The sampler bench finds out and outb's crossing from an extracted level shifter with the
+       core's wires and bisects the thresholds about it, and prints the offset also in ps. The
+       pair went from 2/0.26 to 1/0.26 um and the tail from 1/0.13 to 0.3/0.5 um, which cut the
+       charge into one input from 6.25 to 3.52 fC at tt (extracted).
+     - Rows sampler_offset and sampler_decision over 20 samples at tt in the ``sampler`` bench
+       (2.8 to 36.5 mV and 0.94 to 1.00 ns in the CI run of b1e54a5), row decision_time of ``signoff/sampler.toml`` at tt, ss and ff.
+   * - C2
+     - The level shifter's row used 100 ps input edges. On the ring's own edges (1.5 to 3.5 ns)
+       the rising delay read 1.00 to 1.41 ns at tt and 1.25 to 1.79 ns at ss, with rise and fall
+       0.38 to 0.69 ns apart.
+     - serious
+     - The bench is driven by the drawn ring at 0.55 and 1.1 V on the well, with the core's
+       wires, and prints rise and fall apart and the current per shifter. The latch NMOS went to
+       0.6 um, the input inverter's PMOS to 0.45 um and the output NMOS to 0.15 um. Three
+       recorded attempts left the row unmet: 1202, 1530 and 1031 ps at tt, ss and ff in the CI run of b1e54a5
+       (design notes, Level shifter and sampler), and it stands in the pending list. The shifters draw 11.3 uA at tt and
+       mid-scale against 17.1 (``make split`` at 7e941c8).
+     - ``signoff/level_shifter.toml``, row shift_delay at tt, ss and ff (pending), and the
+       ``split`` bench.
+   * - C3
+     - The five samplers stood in a row about 75 um wide, 30 to 40 um above the shifters, so each
+       shifter output carried about 5 fF of wire, about 5 uA at tt for the ten outputs.
+     - serious for the power aim
+     - Each sampler sits beside its shifter and load cell as one tile, three tiles right of the
+       ring, turned, and two mirrored on its left. A single column of five tiles was drawn first
+       and slowed the ring to 69.7 MHz at tt and 50.3 MHz at ss against the 60 MHz row, because
+       the phase wires then fan out over two tiles (design notes, Layout). The output nets carry
+       2.7 to 3.3 fF against 5.1 to 6.2 fF, the phase nets 2.6 to 3.5 fF against 2.3 to 3.2 fF.
+     - ``signoff/core.toml`` (DRC, LVS, row core_ring_frequency: 86.1, 63.1 and 117.3 MHz at tt, ss and ff in the CI run of b1e54a5), and every bench
+       that simulates the extracted core.
+   * - C4
+     - The ring's p4 to p0 feedback wire puts 1.77 fF on p0 against 0.95 fF on p1 to p4 in the
+       ring's own extraction, and the interval before p0's rise is about 100 ps longer than
+       the others at tt.
+     - minor
+     - Not repaired. A folded ring (stages 0, 4, 1, 3, 2, links on Metal3) evened the wiring and
+       cut the rising intervals' spread from 132 to 83 ps at tt, but slowed the ring by 6%, which
+       with the tile floorplan misses the 60 MHz row at ss (design notes, Layout). The ring
+       bench now prints the ten intervals between transitions at the shifters' outputs and at
+       the ring's phases.
+     - ``ring`` bench, intervals printed at tt, ss and ff (the rising intervals spread by 133, 192 and 123 ps at tt, ss and ff in the CI run of
+       b1e54a5); pending,
+       phase_spread.
+   * - P8
+     - A sampler input pair of 1 x 0.13 um read 59.6 and -54.2 mV in 2 of 20 samples at
+       mid-rail, over the 50 mV row.
+     - minor
+     - The offset row is judged at the core's own crossing before the pair shrinks. The old
+       pair read 40.1 mV at worst over the 20 samples there (1 fF loads), the new 1/0.26 um pair
+       with a weak tail 36.5 mV with the core's loads (``signoff sim`` on the tree of
+       d89857d).
+     - Row sampler_offset, 20 samples at tt, ``sampler`` bench.

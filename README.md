@@ -31,9 +31,13 @@ datasheet is doc/datasheet.md.
 
 The ring, the level shifter, the sampler, the phase load dummy and the core's top level are
 drawn by the Magic Tcl scripts in `layout/`, each checked alone by its configuration in
-`signoff/` (DRC, LVS, capacitance extraction and one row of its own). The core places the ring,
-the five shifters, the five samplers, the kit delay cell that makes the counter clock from o0 and
-four dummies on o1 to o4, with equal phase wires. Every bench that holds the core simulates it
+`signoff/` (DRC, LVS, capacitance extraction and one row of its own). The core is built of five
+identical tiles, one for each phase: the level shifter, its load cell and the sampler side by
+side, so that each output pair runs a few micrometres inside its tile. The load cell is the kit
+delay cell that makes the counter clock from o0, and a dummy on o1 to o4. The ring stands
+turned in the middle, with three tiles stacked on its right and two, mirrored, on its left, so
+that the five phase wires, made equal in length, fan out over no more than one tile. Every bench
+that holds the core simulates it
 from its extraction, wires between the cells included. Bias and ldo stay schematic. signoff runs
 no antenna rules on the drawn cells (its DRC note says so), and the project has no antenna check
 of its own.
@@ -41,10 +45,10 @@ of its own.
 | cell | size | own row, extracted |
 |---|---|---|
 | ring | 15.9 x 5.9 um | free-running frequency at mid-scale, 60 to 150 MHz |
-| level shifter | 2.8 x 8.65 um | delay in to out on the slower edge, at most 1 ns |
-| sampler | 14.0 x 9.65 um | decision 10 mV past its threshold, at most 2 ns |
+| level shifter | 2.8 x 8.65 um | delay from a ring phase to out on the slower edge, driven by the drawn ring, at most 1 ns (unmet, pending) |
+| sampler | 14.0 x 8.65 um | decision 10 mV past its threshold, at most 2 ns |
 | phase load dummy | 0.96 x 3.78 um | input charge up to mid-swing over the kit delay cell's, 0.8 to 1.25 |
-| core | 83.1 x 59.6 um | ring frequency at mid-scale with its real loads, 60 to 150 MHz |
+| core | 70.3 x 38.7 um | ring frequency at mid-scale with its real loads, 60 to 150 MHz |
 
 The regulator's feedback input `fb` is its own port so that the regulator bench can break the loop
 at a gate. The converter ties it to vring.
@@ -56,58 +60,62 @@ the chip's clock driver and has a bench supply of its own (vdd_clock).
 
 ## Results
 
-The figures below come from one whole spec run, `signoff run signoff/viswell.toml --only spec -j 6`
-on the tree of commit 08aed73 (2026-12-26), six runs side by side, except the converter rows. In
-that run the tt converter deck stopped with "timestep too small" at 11.78 us, and the converter
-bench now caps its step at 100 ps (commit b45594a, design notes, Benches). The converter rows
-come from the CI run of e0b964e (clean clone, empty HOME), which met all 23 items of the spec
-check, repeated every other figure of the table and passed its three planted faults. The ring, level shifters,
-samplers, the counter-clock delay cell, the four phase load dummies and the wires between them
-are simulated from the drawn core's capacitance extraction, and bias and ldo from the schematic.
-The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow resistors and capacitors) and ff
-(1.32 V, 85 C, fast resistors and capacitors). Every figure is from transistors (schematic plus
-extracted core); none is from the model.
+The figures below come from the CI run of commit b1e54a5 (2026-12-26): `.ci/run` on a clean
+clone with an empty HOME, which met all 23 items of the spec check and passed its three planted
+faults. `make mc` and `make model` ran beside it, so its run times are no measure of the CI's own.
+The ring, level shifters, samplers, the counter-clock delay cell, the four phase load dummies
+and the wires between them are simulated from the drawn core's capacitance extraction, and bias
+and ldo from the schematic. The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow resistors
+and capacitors) and ff (1.32 V, 85 C, fast resistors and capacitors). Every figure is from
+transistors (schematic plus extracted core); none is from the model.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| tuning_span | at most 0.88 | 0.695 | 0.655 | 0.731 | ring |
+| tuning_span | at most 0.88 | 0.695 | 0.654 | 0.732 | ring |
 | tuning_monotonic | 1 | 1 | 1 | 1 | ring |
-| tuning_span_mismatch | at most 0.88 in 20 samples at tt | 0.693 to 0.700 | | | ring |
+| tuning_span_mismatch | at most 0.88 in 20 samples at tt | 0.693 to 0.698 | | | ring |
 | tuning_monotonic_mismatch | 1 in 20 samples at tt | 1 in all 20 | | | ring |
-| input_current, 85 C | at most 5 nA | 0.072 nA | 0.050 nA | 0.099 nA | leakage |
-| supply_current | at most 30 uA, tt | 29.77 uA | | | converter |
-| regulator_phase_margin | at least 50 deg | 70.5 deg | 75.6 deg | 65.1 deg | regulator |
-| startup_rail | at most 10 us | 1.94 us | 1.98 us | 1.94 us | converter |
-| startup_oscillation | at most 10 us | 1.81 us | 1.92 us | 1.65 us | converter |
+| input_current, 85 C | at most 5 nA | 0.044 nA | 0.054 nA | 0.061 nA | leakage |
+| supply_current | at most 30 uA, tt | 23.89 uA | | | converter |
+| regulator_phase_margin | at least 50 deg | 70.7 deg | 75.8 deg | 65.1 deg | regulator |
+| startup_rail | at most 10 us | 1.94 us | 1.90 us | 1.94 us | converter |
+| startup_oscillation | at most 10 us | 1.81 us | 1.97 us | 1.81 us | converter |
 | startup_reference | at most 10 us | 1.68 us | 1.64 us | 1.77 us | converter |
-| conversion | at most 1% | 0.004% | 0.010% | 0.011% | converter |
-| conversion_typical | at most 0.88, tt | 0.699 | | | transfer |
-| phase_tracking (project row) | at most 2 transitions | 1 | 1 | 1 | converter |
-| rail_ripple (project row) | at most 5 mV | 0.96 mV | 0.76 mV | 1.12 mV | converter |
-| sampler_offset (project row) | at most 50 mV in 20 samples at tt | 0.1 to 12.3 mV, sigma 7.2 mV | | | sampler |
-| sampler_decision (project row) | at most 2 ns in 20 samples at tt | 0.68 to 0.72 ns | | | sampler |
+| conversion | at most 1% | 0.005% | 0.004% | 0.009% | converter |
+| conversion_typical | at most 0.88, tt | 0.698 | | | transfer |
+| phase_tracking (project row) | at most 2 transitions | 1 | 1 | 2 | converter |
+| rail_ripple (project row) | at most 5 mV | 1.09 mV | 0.88 mV | 1.20 mV | converter |
+| sampler_offset (project row) | at most 50 mV in 20 samples at tt | 2.8 to 36.5 mV, sigma 14.8 mV signed | | | sampler |
+| sampler_decision (project row) | at most 2 ns in 20 samples at tt | 0.94 to 1.00 ns | | | sampler |
 
-The supply current at tt meets its 30 uA by 0.23 uA only, and one of the five converter samples
-of `make mc` reads 30.22 uA under mismatch (29.37 to 30.22, doc/mismatch.md), where the row
-itself is nominal. It counts every block and the core's kit cells, where the figure of 26.96 uA
-of earlier runs left out the five delay cells on their own supply (design notes, Supply
-current). The split below shows where it goes. In the same `make mc` (at b45594a) every one of
-the five converter samples tracks the ring's phase within 1 transition, while the phases'
-delays spread by 47 to 345 ps over its 100 ring samples.
+The supply current at tt meets its 30 uA by 6.1 uA, where it met it by 0.23 uA before the cells
+were sized for the core (29.77 uA in the CI run of e0b964e). It counts every block and the
+core's kit cells; the split below shows where it goes. phase_tracking reads 2 transitions at ff,
+on its limit, where it read 1 before. At ff the shifters' rising delay exceeds their falling
+delay by more than a ring transition, so the outputs change order: the ring bench's intervals
+between successive transitions at the shifters' outputs read 117 to 164 ps where they end on a
+fall and 1283 to 1406 ps where they end on a rise (1.2 V at tt: 541 to 595 and 1345 to 1477 ps).
+The sampler bench now takes its common mode where an extracted level shifter's out crosses
+outb (0.96 to 1.16 V at tt over the 20 samples) and prints the offset also as a timing error,
+7.9 ps at worst. Under mismatch the decoded phase of `make mc` (doc/mismatch.md) is recorded
+there.
 
-Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 105.7 and 73.5 MHz, ss
-79.7 and 52.2, ff 140.0 and 102.3) and at mid-scale in the converter (88.8, 65.0 and 120.7 MHz),
-the local slope at 1.1 V (49.8, 43.0 and 57.7 MHz/V, where the gain row needs 10), the delay from
-a ring phase to its shifter's output and the spread of the five (842 and 37 ps at tt, 1215 and
-69 at ss, 685 and 43 at ff), the overshoot after a 10 mV vref step (tt 0.92%, ss 0.13%, ff
-3.5%), the supply current at ss and ff (18.84 and 52.50 uA) and the mean count per sample in the
-transfer bench (106.1, 88.7 and 74.1 at 0.55, 0.825 and 1.1 V). The drawn cells' own rows,
-extracted, from `signoff run` of their configurations on the tree of 08aed73: the core's ring at
-mid-scale 88.1, 64.8 and 119.3 MHz (60 to 150 MHz) and the phase load dummy's charge up to
-mid-swing 0.97, 0.99 and 0.94 of the delay cell's (0.8 to 1.25) at tt, ss and ff. The level
-shifter's row, whose bench did not change, read 481, 822 and 335 ps on its slower edge (at most
-1 ns) in the CI run of 2478bcc. The mismatch run of `make mc` is in doc/mismatch.md and the
-crossings in doc/crossings.md, both extracted.
+Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 103.4 and 71.8 MHz, ss
+77.7 and 50.8, ff 137.5 and 100.6) and at mid-scale in the converter (86.7, 63.3 and 118.6 MHz),
+the local slope at 1.1 V (48.7, 42.0 and 56.3 MHz/V, where the gain row needs 10), the delay from
+a ring phase to its shifter's output and the spread of the five (754 and 55 ps at tt, 1093 and
+68 at ss, 605 and 61 at ff), the overshoot after a 10 mV vref step (tt 0.84%, ss 0.14%, ff
+3.5%), the supply current at ss and ff (14.52 and 44.15 uA) and the mean count per sample in the
+transfer bench (103.7, 86.7 and 72.4 at 0.55, 0.825 and 1.1 V). The drawn cells' own rows,
+extracted, from `signoff run` of their configurations in the same CI run: the core's ring at
+mid-scale 86.1, 63.1 and 117.3 MHz (60 to 150 MHz), the sampler's decision 0.94, 1.47 and 0.76
+ns (at most 2 ns), the phase load dummy's charge up to mid-swing 0.97, 0.99 and 0.94 of the
+delay cell's (0.8 to 1.25), and the level shifter's delay on its slower edge, now driven by the
+drawn ring with the core's loads, 1202, 1530 and 1031 ps at tt, ss and ff against its 1 ns,
+which stands in `signoff/pending` after three recorded attempts (design notes, Level shifter and
+sampler). The mismatch run of `make mc` is in doc/mismatch.md and the crossings in
+doc/crossings.md, both extracted; the crossings were last run at 08aed73, before the cells were
+sized for the core.
 
 ### Supply current by block
 
@@ -115,31 +123,34 @@ crossings in doc/crossings.md, both extracted.
 extracted core that sits on vdd or vring from a source of its own, block by block, and reads
 the reference and the regulator the same way. It starts from a settled rail and reference,
 averages over ten sample clocks and fails if the items miss the supply's own current by more
-than 1% (they agree within 0.001%). The figures are from `make split` at commit 08aed73, in uA,
-at mid-scale (0.825 V) and at 0.55 V, where the ring is fastest.
+than 1% (they agree within 0.001%). The figures are from `make split` on the tree of commit
+7e941c8, in uA, at mid-scale (0.825 V) and at 0.55 V, where the ring is fastest.
 
 | block | tt | tt, 0.55 V | ss | ss, 0.55 V | ff | ff, 0.55 V |
 |---|---|---|---|---|---|---|
-| reference | 2.13 | 2.13 | 1.09 | 1.09 | 4.60 | 4.60 |
-| OTA | 1.12 | 1.12 | 0.56 | 0.56 | 2.44 | 2.44 |
-| ring, from vring | 3.39 | 4.18 | 2.36 | 2.98 | 4.96 | 6.00 |
-| level shifters' input inverters, from vring | 0.77 | 0.92 | 0.58 | 0.71 | 1.34 | 1.50 |
-| level shifters, from vdd | 17.10 | 20.30 | 10.36 | 12.73 | 31.14 | 35.52 |
-| samplers at 10 MHz | 1.92 | 2.13 | 1.90 | 1.55 | 2.31 | 2.36 |
-| counter-clock delay cell | 3.31 | 3.97 | 2.04 | 2.49 | 5.65 | 6.69 |
+| reference | 2.13 | 2.13 | 1.08 | 1.08 | 4.60 | 4.60 |
+| OTA | 1.12 | 1.13 | 0.56 | 0.56 | 2.44 | 2.44 |
+| ring, from vring | 3.40 | 4.19 | 2.35 | 2.98 | 5.00 | 6.05 |
+| level shifters' input inverters, from vring | 0.80 | 0.96 | 0.59 | 0.72 | 1.34 | 1.52 |
+| level shifters, from vdd | 11.34 | 13.29 | 6.36 | 7.83 | 23.07 | 26.15 |
+| samplers at 10 MHz | 1.80 | 1.85 | 1.54 | 1.46 | 2.06 | 2.06 |
+| counter-clock delay cell | 3.29 | 3.96 | 2.02 | 2.49 | 5.63 | 6.58 |
 | four phase load dummies | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| total from the 1.2 V supply | 29.76 | 34.77 | 18.88 | 22.10 | 52.45 | 59.13 |
-| ring frequency (MHz) | 88.8 | 106.2 | 65.0 | 79.7 | 120.7 | 141.3 |
+| total from the 1.2 V supply | 23.90 | 27.51 | 14.51 | 17.13 | 44.15 | 49.40 |
+| ring frequency (MHz) | 86.7 | 103.8 | 63.3 | 77.7 | 118.6 | 138.7 |
 
-The level shifters take 57% of the total at tt. The converter bench, which averages over its own
-100 sample clocks after a supply ramp, reads 29.77, 18.84 and 52.50 uA at tt, ss and ff against
-the split's 29.76, 18.88 and 52.45. Its ff deck without the 100 ps step cap had read 53.32.
+The level shifters take 47% of the total at tt, against 17.10 of 29.76 uA before the cells
+were sized for the core (`make split` at 08aed73). The smaller sampler input pair and the tiles'
+short output wires cut their load, and the ring runs 2% slower with the phase wires of the tile
+floorplan. The aim of 22 uA at tt is not reached: the counter clock's delay cell (3.3 uA) stays
+until a smaller cell holds phase_tracking at ff. The converter bench, which averages over its own 100 sample clocks after a supply ramp, reads
+23.89, 14.52 and 44.15 uA at tt, ss and ff in the CI run of b1e54a5 against the split's 23.90,
+14.51 and 44.15.
 
 ### Model, logic and flow
 
-The model rows come from `signoff sim signoff/viswell.toml model --corner tt,ss,ff` on the tree of
-commit 08aed73 (the phase load dummies in the core), each corner's model fitted from its own
-extracted-core tables (`model/bench.py`), and the CI run of e0b964e read the same. The bench takes the
+The model rows come from the CI run of b1e54a5, each corner's model fitted from its own
+extracted-core tables (`model/bench.py`), and `make model` on the same tree read the same. The bench takes the
 ring's frequency at seven inputs, its rail sensitivity and the ring time that each sample clock
 costs from the extracted core, and the frequency noise of ring and rail from .noise as an
 estimate. It fits a cubic through the table and runs the SystemVerilog model in Verilator.
@@ -147,14 +158,14 @@ Agreement compares the model's mean count per sample with the core's own, counte
 whole sample windows in runs apart from the table, and 0.8 V is not a table point. Gain and INL
 come from the model without its noise, and the code noise from the model with it. The logic and
 flow rows come from `signoff sim signoff/viswell.toml logic flow` at commit 32c81a7, and the CI
-run of e0b964e repeated them.
+run of b1e54a5 repeated them.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| gain | at least 10 codes/mV | 49.0 | 42.6 | 57.0 | model |
-| agreement | at most 1% | 0.15% | 0.31% | 0.12% | model |
-| inl (stretch) | at most 4% FS | 3.01% | 2.76% | 3.23% | model |
-| code_noise (stretch) | at most 0.5 LSB12 | 5.40 | 4.72 | 7.47 | model |
+| gain | at least 10 codes/mV | 48.2 | 41.6 | 55.8 | model |
+| agreement | at most 1% | 0.44% | 0.35% | 0.09% | model |
+| inl (stretch) | at most 4% FS | 3.00% | 2.76% | 3.24% | model |
+| code_noise (stretch) | at most 0.5 LSB12 | 5.40 | 4.72 | 7.46 | model |
 | logic_bench | 0 failures | 0 | | | logic |
 | logic_reset | 0 unknown outputs | 0 | | | logic |
 | flow_violations | 0 | 0 | | | flow |
@@ -243,7 +254,10 @@ of 08aed73, beside the helpers' own simulations, the regulator took 200 seconds 
 CI run of 45e35ab the converter took 971, 874 and 1187 and the ring 122 at ff. The converter's
 ff run (11 seconds under) and the regulator stay in `signoff/pending` (cpu_converter,
 cpu_regulator) until a second run holds them, and so does the whole CI run against its aim of 30
-minutes (ci_time). The converter's 100 ps step cap of b45594a is in these figures.
+minutes (ci_time). The converter's 100 ps step cap of b45594a is in these figures. The CI run of
+b1e54a5, which carries the resized cells and the tile floorplan, ran beside `make mc` and
+`make model` and took 42 minutes, so its times measure the load, not the benches; the transfer
+bench's own 100 ps step cap of b1e54a5 has not been timed on a quiet machine.
 
 Earlier runs, for the history of these lines: buffering the level shifters' outputs (design
 notes, Level shifter and sampler) had roughly doubled the ring and regulator benches, from 63, 63

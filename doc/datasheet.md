@@ -20,7 +20,7 @@ so it falls as the input rises, and one code is one transition.
 ```
 
 The drawn core holds the ring, the five level shifters, the five samplers, the kit delay cell
-that makes the counter clock and four phase load dummies (83.1 x 59.6 um). The current reference
+that makes the counter clock and four phase load dummies, in five tiles around the ring (70.3 x 38.7 um). The current reference
 and the regulator are schematic. The logic is
 synthesised from `rtl/` by the kit's stock OpenROAD flow.
 
@@ -73,26 +73,26 @@ tables. The runs are listed below the table.
 
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
-| ring frequency at 0.55 V | 79.7 | 105.7 | 140.0 | MHz | extracted | B |
-| ring frequency at 1.1 V | 52.2 | 73.5 | 102.3 | MHz | extracted | B |
-| tuning ratio f(1.1 V) / f(0.55 V) | 0.655 | 0.695 | 0.731 | | extracted | B |
+| ring frequency at 0.55 V | 77.7 | 103.4 | 137.5 | MHz | extracted | H |
+| ring frequency at 1.1 V | 50.8 | 71.8 | 100.6 | MHz | extracted | H |
+| tuning ratio f(1.1 V) / f(0.55 V) | 0.654 | 0.695 | 0.732 | | extracted | H |
 | tuning ratio over 100 mismatch samples, tt | 0.692 | 0.695 | 0.699 | | extracted | E |
-| word at 0.55 V | 79,642 | 105,694 | 139,985 | codes | model | C |
-| word at 1.1 V | 52,178 | 73,422 | 102,304 | codes | model | C |
-| smallest gain over the range | 42.6 | 49.4 | 57.3 | codes/mV | model | C |
-| INL after two-point trim | 2.75 | 3.01 | 3.22 | % FS | model | C, D |
-| error after trim at 0.55 V | -1.91 | -1.67 | -1.49 | % FS | model | D |
-| error after trim at 1.1 V | -1.36 | -1.32 | -1.23 | % FS | model | D |
-| code noise at DC, estimate | 4.72 | 5.40 | 7.45 | LSB12 | model | C |
-| model against core, mean count at 0.55, 0.8, 1.1 V | | | 0.30 | % | model, extracted | C |
-| conversion error, mean count against the ring | | 0.004 | 0.011 | % | extracted | H |
-| input current, 85 C | 0.050 | 0.072 | 0.099 | nA | extracted | B |
-| supply current, mid-scale, logic excluded | 18.84 | 29.77 | 52.50 | uA | extracted | H |
-| supply current at 0.55 V, logic excluded | 22.10 | 34.77 | 59.13 | uA | extracted | G |
-| ring rail ripple | 0.76 | 0.96 | 1.12 | mV | extracted | H |
-| regulator phase margin, ring running | 65.1 | 70.5 | 75.6 | deg | schematic | B |
-| rail within 2% after a 2 us supply ramp | 1.94 | 1.94 | 1.98 | us | extracted | H |
-| ring oscillating after the ramp | 1.65 | 1.81 | 1.92 | us | extracted | H |
+| word at 0.55 V | 77,675 | 103,352 | 137,476 | codes | model | C |
+| word at 1.1 V | 50,821 | 71,802 | 100,616 | codes | model | C |
+| smallest gain over the range | 41.6 | 48.2 | 55.8 | codes/mV | model | C |
+| INL after two-point trim | 2.76 | 3.00 | 3.24 | % FS | model | C, D |
+| error after trim at 0.55 V | -1.87 | -1.66 | -1.50 | % FS | model | D |
+| error after trim at 1.1 V | -1.40 | -1.32 | -1.23 | % FS | model | D |
+| code noise at DC, estimate | 4.72 | 5.40 | 7.46 | LSB12 | model | C |
+| model against core, mean count at 0.55, 0.8, 1.1 V | | | 0.44 | % | model, extracted | C |
+| conversion error, mean count against the ring | | 0.005 | 0.009 | % | extracted | H |
+| input current, 85 C | 0.044 | 0.044 | 0.061 | nA | extracted | H |
+| supply current, mid-scale, logic excluded | 14.52 | 23.89 | 44.15 | uA | extracted | H |
+| supply current at 0.55 V, logic excluded | 17.13 | 27.51 | 49.40 | uA | extracted | G |
+| ring rail ripple | 0.88 | 1.09 | 1.20 | mV | extracted | H |
+| regulator phase margin, ring running | 65.1 | 70.7 | 75.8 | deg | schematic | H |
+| rail within 2% after a 2 us supply ramp | 1.90 | 1.94 | 1.94 | us | extracted | H |
+| ring oscillating after the ramp | 1.81 | 1.81 | 1.97 | us | extracted | H |
 | reference within 5% after the ramp | 1.64 | 1.68 | 1.77 | us | extracted | H |
 | sampler offset, 100 mismatch samples, tt | -18.7 | 3.5 | 30.0 | mV | extracted | E |
 | phase delay spread, 100 mismatch samples, tt | 47 | 165 | 345 | ps | extracted | E |
@@ -103,9 +103,9 @@ The supply current is at each corner's own supply and temperature, and counts ev
 block and the core's kit cells. Only the logic's input pins and the sample clock's driver stay
 out. At tt it meets the specification's 30 uA by 0.23 uA, and mismatch moves it by about 1%:
 five samples of the whole converter read 29.37 to 30.22 uA (run E). The input current is the largest over
-the range at 85 C at each corner (0.099 nA at ff). The mismatch rows give least,
+the range at 85 C at each corner (0.061 nA at ff). The mismatch rows give least,
 mean and greatest. The code noise is the rms of 40 words at 0.55, 0.825 and 1.1 V, the worst of
-the three, in LSBs of a 12-bit word over the range (7.9 codes at tt). It comes from the ring's
+the three, in LSBs of a 12-bit word over the range (7.7 codes at tt). It comes from the ring's
 frequency noise, which ngspice cannot simulate in a running ring. The model carries it as
 an estimate: the ring's own noise from .noise at its operating point, referred to the input, and
 the regulator's noise on vring times the ring's measured rail sensitivity (about 400 MHz/V). The
@@ -119,18 +119,20 @@ from its extraction, and its items add up to the supply's current within 0.001% 
 
 | block | tt | tt, 0.55 V | ss | ff |
 |---|---|---|---|---|
-| reference | 2.13 | 2.13 | 1.09 | 4.60 |
-| OTA | 1.12 | 1.12 | 0.56 | 2.44 |
-| ring, from vring | 3.39 | 4.18 | 2.36 | 4.96 |
-| level shifters' input inverters, from vring | 0.77 | 0.92 | 0.58 | 1.34 |
-| level shifters, from vdd | 17.10 | 20.30 | 10.36 | 31.14 |
-| samplers at 10 MHz | 1.92 | 2.13 | 1.90 | 2.31 |
-| counter-clock delay cell | 3.31 | 3.97 | 2.04 | 5.65 |
+| reference | 2.13 | 2.13 | 1.08 | 4.60 |
+| OTA | 1.12 | 1.13 | 0.56 | 2.44 |
+| ring, from vring | 3.40 | 4.19 | 2.35 | 5.00 |
+| level shifters' input inverters, from vring | 0.80 | 0.96 | 0.59 | 1.34 |
+| level shifters, from vdd | 11.34 | 13.29 | 6.36 | 23.07 |
+| samplers at 10 MHz | 1.80 | 1.85 | 1.54 | 2.06 |
+| counter-clock delay cell | 3.29 | 3.96 | 2.02 | 5.63 |
 | four phase load dummies | 0.00 | 0.00 | 0.00 | 0.00 |
-| total | 29.76 | 34.77 | 18.88 | 52.45 |
+| total | 23.90 | 27.51 | 14.51 | 44.15 |
 
-The ss and ff columns are at mid-scale. The level shifters carry most of the current, because
-each output swings 1.2 V at the ring rate into its wire and its sampler's input pair. The phase
+The ss and ff columns are at mid-scale. The level shifters carry about half of the current,
+because each output swings 1.2 V at the ring rate into its wire, its sampler's input pair and
+its load cell. Each sampler sits beside its shifter, so the wire is 2 to 2.6 fF of each output's
+load. The phase
 load dummies present the delay cell's gate load to o1 to o4 and never switch.
 
 ## Trim
@@ -141,8 +143,8 @@ estimated as
     vin = 0.6 V + (word - word(0.6 V)) * 0.45 V / (word(1.05 V) - word(0.6 V))
 
 Offset and gain are zero at the trim points by construction. What remains is the bow of the
-square-root body-effect law: the error is largest near 0.817 V, 3.01% of full scale at tt
-(16.6 mV), and turns negative outside the trim points, -1.67% at 0.55 V and -1.32% at 1.1 V.
+square-root body-effect law: the error is largest near 0.813 V, 3.00% of full scale at tt
+(16.5 mV), and turns negative outside the trim points, -1.66% at 0.55 V and -1.32% at 1.1 V.
 A polynomial correction of the square-root law is planned in the logic.
 
 ![INL after trim](img/inl.png)
@@ -153,7 +155,7 @@ A polynomial correction of the square-root law is planned in the logic.
 
 The ring rail is regulated by a five-transistor OTA and a PMOS pass device with a Miller
 capacitor and nulling resistor. Its loop gain is measured with the ring running, by tones
-injected at the OTA's feedback gate. It crosses near 2 MHz with 70.5 degrees of margin at tt.
+injected at the OTA's feedback gate. It crosses near 2 MHz with 70.7 degrees of margin at tt (run H).
 
 ![regulator loop gain](img/regulator_loop_gain.png)
 
@@ -181,15 +183,17 @@ over twenty times the analog power.
 
 | run | what | commit |
 |---|---|---|
-| B | whole spec run, `signoff run signoff/viswell.toml --only spec -j 6` | 08aed73 |
-| C | `make model`, the model bench at tt, ss and ff | cc34873 |
-| D | `make linearity`, 2200 words at each corner (doc/linearity.md) | cc34873 |
+| C | `make model`, the model bench at tt, ss and ff | b1e54a5 |
+| D | `make linearity`, 2200 words at each corner (doc/linearity.md) | b1e54a5 |
 | E | `make mc`, 100 samples of the ring and sampler benches and 5 of the converter at tt (doc/mismatch.md) | b45594a |
 | F | `signoff sim signoff/viswell.toml flow`, its report made again with reset held released | 32c81a7 |
-| G | `make split`, the split bench at tt, ss and ff | 08aed73 |
-| H | CI run, `.ci/run` on a clean clone with an empty HOME (the converter with its 100 ps step cap) | e0b964e |
+| G | `make split`, the split bench at tt, ss and ff | 7e941c8 |
+| H | CI run, `.ci/run` on a clean clone with an empty HOME | b1e54a5 |
 
 The plots are made by `make plots` (doc/plots.py) from the model bench's tables (run C), the
-linearity ramp (run D), and the regulator and converter benches at tt and the drawn core's GDS
-on the tree of the commit that adds this datasheet. The supply in the start-up plot is the
+linearity ramp (run D), the regulator and converter benches at tt and the drawn core's GDS. The
+frequency, INL and layout plots were made again by doc/plots.py from runs C and D and the GDS of
+b1e54a5. The loop gain and start-up plots are still those of the tree that added this datasheet,
+before the cells were sized for the core, where the phase margin at tt read 70.5 against 70.7
+degrees in run H. The supply in the start-up plot is the
 converter deck's own ramp source, redrawn from the deck, since the deck does not save it.

@@ -110,6 +110,42 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
   15.6 uA in the CI run of 2e1b2d2, under the 30 uA row. The drawn wiring, the sampler's larger
   input pair and the output inverters arrived together and were not measured apart. The ring and
   regulator benches also grew slower (Benches).
+- **Level shifter slower than its row on the ring's own edges.** The shifter's bench drove in
+  with 100 ps edges through 1 kOhm, while the ring's phases rise in 1.5 to 3.5 ns. Driven by the
+  drawn ring at 0.55 and 1.1 V on the well, the unchanged shifter read 1287, 1617 and 1101 ps on
+  its slower edge at tt, ss and ff, with rise and fall 325 to 592 ps apart at tt (extracted, 1 fF
+  on each output). The rising edge is the slow one. At ss and -20 C the latch NMOS gated by the
+  phase passes about 20 nA/um at 0.375 V and 1 uA/um at 0.5 V (a DC sweep outside the
+  repository), so no pull-down acts before the phase passes 0.55 to 0.6 V, 0.5 to 0.9 ns after
+  its 0.375 V crossing. Three attempts, each on the schematic first:
+  - Latch NMOS from 0.45 to 0.6 um, the input inverter's PMOS from 0.6 to 0.45 um and the output
+    NMOS from 0.3 to 0.15 um, which puts the output inverters' switching point high so that out
+    rises early in latchb's slow fall: 1142, 1424 and 979 ps with 1 fF loads, drawn and kept.
+  - A vring inverter pair squaring the phase before the latch: 1713 ps at ss, because each 0.75 V
+    stage at ss and -20 C takes 400 to 880 ps. It did cut a phase's load to 0.45 um of gate and
+    raised the ring from 123 to 152 MHz at tt.
+  - out taken as NOR(latchb, inb), to shorten the falling path: 1515 to 1714 ps at ss.
+  With the drawn core's wires and the resized sampler the kept cell reads 1202, 1530 and 1031 ps
+  (`signoff sim signoff/level_shifter.toml level_shifter_delay` on the tree of d89857d), and the
+  row stands in the pending list. The same run reads 2.68 uA per shifter at tt and 0.55 V, where
+  the old bench's loads gave 3.27 uA for the old cell, and the extraction adds 200 to 290 ps at
+  ss over the schematic, most of it on the latch nodes (1.2 to 1.3 fF each, 0.37 fF between
+  them).
+- **Sampler offset at the core's own common mode.** The sampler bench held both inputs at vdd/2,
+  where the input pair (2/0.26 um) had been made four times larger for matching. It now finds
+  out and outb's crossing from an extracted level shifter driven by a 3.5 ns ramp, with the
+  core's wires and a second sampler as its load, and bisects the thresholds about that level.
+  out crosses outb at 0.96 to 1.16 V at tt over the 20 samples, where the plan assumed 0.92 to
+  0.97 V. At this common mode the latch NMOS carry most of the offset (about 22 mV sigma, against
+  10 for the pair and 8 for the latch PMOS, schematic runs with mismatch left on one group at a
+  time, outside the repository). The old sizes read 40.1 mV in the worst of 20 samples (sigma
+  20.0 mV, 1 fF loads). A 0.5/0.26 um pair alone gives 19 mV sigma, so the pair stops at 1/0.26
+  um, and a weak tail (0.3/0.5 um, was 1/0.13 um) lowers the pair's overdrive and its share.
+  The row reads 2.8 to 36.5 mV over its 20 samples with the core's loads (sigma 14.8 mV signed,
+  7.9 ps as a timing error at worst, decision 0.94 to 1.00 ns, `signoff sim
+  signoff/viswell.toml sampler --samples 20` on the tree of d89857d), and the input charge into
+  one input fell from 6.25 to 3.52 fC at tt (extracted). A 2/0.5 um latch NMOS gave 15.9 mV
+  sigma against 17.7 on the schematic and is the next step if more margin is wanted.
 
 ## Supply current
 
@@ -208,6 +244,28 @@ that adds the model, with the extracted core. Their logs are not kept.
 
 ## Benches
 
+- **Transfer bench stopped in the well diode.** With the tile floorplan and the resized cells the
+  tt transfer deck stopped with "timestep too small" at 2.935 us in the well junction, and a rerun
+  of the same deck stopped at the same point (the whole spec run on the tree of 7e941c8 and a
+  rerun of its deck outside the repository). The same deck with only the step capped at 100 ps,
+  as the converter bench has been since b45594a, ran through, and the transfer bench now has the
+  cap.
+- **Model bench ended before the ring's last transition.** At ss with 1.1 V on the well the
+  model bench stopped with "the ring stopped before the last sample edge": the agreement run
+  ended 2 ns after its last sample edge, and a rising transition of the slower ring came 2.4 ns
+  after the one before (whole spec run on the tree of 7e941c8). The run now goes on 30 ns past
+  the last sample edge, a whole period of the slowest ring.
+- **Ten intervals skipped a period at ff.** The ring bench's first version of the ten intervals
+  took each shifter output's crossing after the previous output's. At ff a shifter's output rises
+  more than one ring interval after it falls, so the outputs change order, and one interval read
+  7.5 ns and another 2 ps. Each crossing is now taken after its own ring phase's. Intervals that
+  end on a falling output can then be slightly negative at ff (about -25 to +9 ps), because the
+  falls overtake the rises (`signoff sim signoff/viswell.toml ring --corner ff` on a branch after
+  ed73bb3).
+- **Sampler bench lost its loop vectors.** Vectors made after the first `tran` belong to that
+  run's plot and are gone at the next, so the bisection stopped with "&middle: no such
+  variable". They are made before the first run, in the const plot. `meas ... find
+  v(out,outb)` is rejected, so the difference is a `let` vector.
 - **CPU time.** The core (about 190 PSP devices) took 100 to 130 CPU-seconds per simulated
   microsecond with gear integration at reltol 1e-4, which puts the converter bench near 30
   minutes. Each time point needs 6 to 7 Newton iterations whatever the tolerances, so the cost
@@ -409,6 +467,37 @@ that adds the model, with the extracted core. Their logs are not kept.
 
 ## Layout
 
+- **One column of tiles slowed the ring.** With the five tiles (shifter, load cell and sampler
+  side by side) stacked in one column beside the turned ring, every phase wire fans out from the
+  ring's 2 um tap pitch to the 12 um tile pitch, and equal lengths made each about 30 um. With
+  the vertical legs 0.6 um apart neighbouring phases coupled by 1.4 to 2.0 fF, and core_ring
+  read 59.5 MHz at tt; on Metal5 2 um apart it read 69.7 MHz at tt and 50.3 at ss against the
+  60 MHz row, with 4.4 to 5.3 fF on each phase net (`signoff sim signoff/core.toml core_ring` on
+  drafts after ed73bb3). Three tiles right of the ring and two mirrored on its left let no wire
+  fan out over more than one tile. The core reads 86.1, 63.1 and 117.2 MHz at tt, ss and ff,
+  2.6 to 2.7 fF on p1 to p4 and 3.5 fF on p0, where the old floorplan gave 88.1, 64.8 and 119.3
+  MHz and 2.3 to 3.2 fF. Each output net carries 2.7 to 3.3 fF against 5.1 to 6.2 (same bench on
+  the tree of d89857d, net totals of the extraction).
+- **Input current ten times higher with the tile floorplan.** input_current read 0.82, 0.59 and
+  1.01 nA at tt, ss and ff at 85 C (whole spec run on the tree of 7e941c8), against 0.072, 0.050
+  and 0.099 nA before, and the current flowed out of the well. The same bench with the new
+  shifter alone read 0.068 nA at tt and with the new sampler alone 0.056 nA. The well's port ran
+  on Metal3 down across the Metal4 clock strap under the column, 34 aF of coupling. The bench
+  averages the input current over five whole ring periods, which are no whole number of clock
+  periods, so one clock edge's charge (34 aF times 1.2 V) over about 50 ns read as 0.8 nA.
+  Removing the phases' coupling to the well changed nothing. The port now leaves over the ring's
+  upper end, clear of the clock, and the bench reads 0.044 nA at tt (`signoff sim
+  signoff/viswell.toml leakage --corner tt` on the tree of b1e54a5).
+- **Folded ring too slow for the core.** The ring's p4 to p0 feedback wire gives p0 1.77 fF in
+  the ring's own extraction against 0.95 fF on the others. A ring with its stages in the order 0,
+  4, 1, 3, 2 and every link on its own Metal3 track brought the phases to 1.48 to 1.84 fF and
+  the spread of the rising intervals at the shifters' outputs from 132 to 83 ps at tt, but it
+  raised the mean by 0.5 fF and cut ring_frequency to 63.2 MHz at ss, and core_ring to 60.7 MHz at
+  ss with the old floorplan (`signoff run signoff/ring.toml` and `signoff sim signoff/core.toml
+  core_ring` on a branch after ed73bb3). With the tile floorplan's own 2% it would miss the 60
+  MHz row at ss. A first draft on Metal2 tracks 0.45 um apart coupled each stage's input to its
+  output and read 58.7 MHz at ss on the ring alone. The linear ring stays, and p0 keeps its 0.8 fF
+  of extra wire (pending, phase_spread).
 - **Own rule tests blind to four mutations.** tests/test_rules.py still passed with the Metal2 to
   Metal5 width threshold cut from 0.39 to 0.3 um, with wrong layer numbers for Metal3 to Metal5,
   with the 0.6 um space beside lines past 10 um cut to 0.4 um on Metal2 to 5, and with p+ inside
