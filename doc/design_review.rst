@@ -333,4 +333,5 @@ reproduced here; the fixes and the runs that cover them are this project's.
        pair read 40.1 mV at worst over the 20 samples there (1 fF loads), the new 1/0.26 um pair
        with a weak tail 36.5 mV with the core's loads (``signoff sim`` on the tree of
        d89857d).
-     - Row sampler_offset, 20 samples at tt, ``sampler`` bench.
+     - Row sampler_offset, 20 samples at tt, ``sampler`` bench; ``make mc`` at b1e54a5 reads
+       54.0 mV in 1 of its 100 samples, listed in the pending list (sampler_offset_yield).

@@ -97,8 +97,10 @@ between successive transitions at the shifters' outputs read 117 to 164 ps where
 fall and 1283 to 1406 ps where they end on a rise (1.2 V at tt: 541 to 595 and 1345 to 1477 ps).
 The sampler bench now takes its common mode where an extracted level shifter's out crosses
 outb (0.96 to 1.16 V at tt over the 20 samples) and prints the offset also as a timing error,
-7.9 ps at worst. Under mismatch the decoded phase of `make mc` (doc/mismatch.md) is recorded
-there.
+5.6 ps at worst. In `make mc` at b1e54a5 (doc/mismatch.md) the five converter samples track
+the ring's phase within 0.5 to 2 transitions and draw 23.68 to 24.30 uA, the ring's phase delays
+spread by 60 to 302 ps over 100 samples, and one of the 100 sampler samples reads 54.0 mV of
+offset, over the 50 mV that the row holds in its own 20 samples (listed in `signoff/pending`).
 
 Beside these the benches print the ring frequency at 0.55 and 1.1 V (tt 103.4 and 71.8 MHz, ss
 77.7 and 50.8, ff 137.5 and 100.6) and at mid-scale in the converter (86.7, 63.3 and 118.6 MHz),

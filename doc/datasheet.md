@@ -76,7 +76,7 @@ tables. The runs are listed below the table.
 | ring frequency at 0.55 V | 77.7 | 103.4 | 137.5 | MHz | extracted | H |
 | ring frequency at 1.1 V | 50.8 | 71.8 | 100.6 | MHz | extracted | H |
 | tuning ratio f(1.1 V) / f(0.55 V) | 0.654 | 0.695 | 0.732 | | extracted | H |
-| tuning ratio over 100 mismatch samples, tt | 0.692 | 0.695 | 0.699 | | extracted | E |
+| tuning ratio over 100 mismatch samples, tt | 0.691 | 0.695 | 0.698 | | extracted | E |
 | word at 0.55 V | 77,675 | 103,352 | 137,476 | codes | model | C |
 | word at 1.1 V | 50,821 | 71,802 | 100,616 | codes | model | C |
 | smallest gain over the range | 41.6 | 48.2 | 55.8 | codes/mV | model | C |
@@ -94,15 +94,17 @@ tables. The runs are listed below the table.
 | rail within 2% after a 2 us supply ramp | 1.90 | 1.94 | 1.94 | us | extracted | H |
 | ring oscillating after the ramp | 1.81 | 1.81 | 1.97 | us | extracted | H |
 | reference within 5% after the ramp | 1.64 | 1.68 | 1.77 | us | extracted | H |
-| sampler offset, 100 mismatch samples, tt | -18.7 | 3.5 | 30.0 | mV | extracted | E |
-| phase delay spread, 100 mismatch samples, tt | 47 | 165 | 345 | ps | extracted | E |
-| phase_tracking, 5 mismatch samples of the whole converter, tt | 1 | 1 | 1 | transitions | extracted | E |
-| supply current, 5 mismatch samples of the whole converter, tt | 29.37 | 29.84 | 30.22 | uA | extracted | E |
+| sampler offset, 100 mismatch samples, tt | -37.7 | 4.1 | 54.0 | mV | extracted | E |
+| phase delay spread, 100 mismatch samples, tt | 60 | 137 | 302 | ps | extracted | E |
+| phase_tracking, 5 mismatch samples of the whole converter, tt | 0.5 | 1.2 | 2 | transitions | extracted | E |
+| supply current, 5 mismatch samples of the whole converter, tt | 23.68 | 23.95 | 24.30 | uA | extracted | E |
 
 The supply current is at each corner's own supply and temperature, and counts every analog
 block and the core's kit cells. Only the logic's input pins and the sample clock's driver stay
-out. At tt it meets the specification's 30 uA by 0.23 uA, and mismatch moves it by about 1%:
-five samples of the whole converter read 29.37 to 30.22 uA (run E). The input current is the largest over
+out. At tt it meets the specification's 30 uA by 6.1 uA, and mismatch moves it by about 1%:
+five samples of the whole converter read 23.68 to 24.30 uA (run E). One of the 100 sampler
+samples of run E reads 54.0 mV of offset, over the 50 mV that the row holds in its own 20
+samples, which is listed in `signoff/pending`. The input current is the largest over
 the range at 85 C at each corner (0.061 nA at ff). The mismatch rows give least,
 mean and greatest. The code noise is the rms of 40 words at 0.55, 0.825 and 1.1 V, the worst of
 the three, in LSBs of a 12-bit word over the range (7.7 codes at tt). It comes from the ring's
@@ -185,7 +187,7 @@ over twenty times the analog power.
 |---|---|---|
 | C | `make model`, the model bench at tt, ss and ff | b1e54a5 |
 | D | `make linearity`, 2200 words at each corner (doc/linearity.md) | b1e54a5 |
-| E | `make mc`, 100 samples of the ring and sampler benches and 5 of the converter at tt (doc/mismatch.md) | b45594a |
+| E | `make mc`, 100 samples of the ring and sampler benches and 5 of the converter at tt (doc/mismatch.md) | b1e54a5 |
 | F | `signoff sim signoff/viswell.toml flow`, its report made again with reset held released | 32c81a7 |
 | G | `make split`, the split bench at tt, ss and ff | 7e941c8 |
 | H | CI run, `.ci/run` on a clean clone with an empty HOME | b1e54a5 |

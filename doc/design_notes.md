@@ -135,17 +135,19 @@ cut does not name its run, the figure was printed by `signoff sim signoff/viswel
   where the input pair (2/0.26 um) had been made four times larger for matching. It now finds
   out and outb's crossing from an extracted level shifter driven by a 3.5 ns ramp, with the
   core's wires and a second sampler as its load, and bisects the thresholds about that level.
-  out crosses outb at 0.96 to 1.16 V at tt over the 20 samples, where the plan assumed 0.92 to
-  0.97 V. At this common mode the latch NMOS carry most of the offset (about 22 mV sigma, against
+  out crosses outb at 0.96 to 1.16 V at tt over the 20 samples, where the review read 0.92 to
+  0.97 V in the old core. At this common mode the latch NMOS carry most of the offset (about 22 mV sigma, against
   10 for the pair and 8 for the latch PMOS, schematic runs with mismatch left on one group at a
   time, outside the repository). The old sizes read 40.1 mV in the worst of 20 samples (sigma
   20.0 mV, 1 fF loads). A 0.5/0.26 um pair alone gives 19 mV sigma, so the pair stops at 1/0.26
   um, and a weak tail (0.3/0.5 um, was 1/0.13 um) lowers the pair's overdrive and its share.
   The row reads 2.8 to 36.5 mV over its 20 samples with the core's loads (sigma 14.8 mV signed,
-  7.9 ps as a timing error at worst, decision 0.94 to 1.00 ns, `signoff sim
+  5.6 ps as a timing error at worst, decision 0.94 to 1.00 ns, `signoff sim
   signoff/viswell.toml sampler --samples 20` on the tree of d89857d), and the input charge into
-  one input fell from 6.25 to 3.52 fC at tt (extracted). A 2/0.5 um latch NMOS gave 15.9 mV
-  sigma against 17.7 on the schematic and is the next step if more margin is wanted.
+  one input fell from 6.25 to 3.52 fC at tt (extracted). Over the 100 samples of `make mc` at
+  b1e54a5 the offset reads -37.7 to 54.0 mV (sigma 18.6 mV), one sample over the 50 mV that the
+  row holds in its own 20 (doc/mismatch.md), and the miss stands in the pending list. A 2/0.5 um
+  latch NMOS gave 15.9 mV sigma against 17.7 on the schematic and is the next attempt.
 
 ## Supply current
 
