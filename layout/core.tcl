@@ -56,13 +56,18 @@ proc via2_wide {x y} {
     pad metal3 $x $y 0.4 0.4
 }
 
-# From metal1 up to metal4 or metal5, with 0.4 um pads on metal2 to metal4
-proc stack_to_metal4 {x y} {
-    via 1 $x $y
-    pad metal2 $x $y 0.4 0.4
+# From metal2 up to metal4, with 0.4 um pads on metal3 and metal4
+proc stack_from_metal2 {x y} {
     via2_wide $x $y
     via 3 $x $y
     pad metal4 $x $y 0.4 0.4
+}
+
+# From metal1 up to metal4 or metal5, with a 0.4 um pad on metal2 too
+proc stack_to_metal4 {x y} {
+    via 1 $x $y
+    pad metal2 $x $y 0.4 0.4
+    stack_from_metal2 $x $y
 }
 
 proc stack_to_metal5 {x y} {
@@ -107,7 +112,7 @@ array set sampler [measure sampler inp inn clk q vdd vss]
 array set shifter [measure level_shifter in out outb vdd vss vring]
 array set ring [measure ring p0 p1 p2 p3 p4 vring vss well]
 array set delay [measure sg13g2_dlygate4sd3_1 A X VDD VSS]
-array set dummy [measure pin_load in vdd vss]
+array set dummy [measure pin_load in vss]
 
 proc x {point} {return [lindex $point 0]}
 proc y {point} {return [lindex $point 1]}
@@ -131,13 +136,10 @@ proc place {cell orient x y} {
     }
 }
 
-proc transform {orient x y point} {
+# A pin of the ring, turned a quarter counterclockwise about its origin at (x, y)
+proc turn {x y point} {
     lassign $point px py
-    switch $orient {
-        0 {return [list [expr {$x + $px}] [expr {$y + $py}]]}
-        v {return [list [expr {$x + $px}] [expr {$y - $py}]]}
-        270 {return [list [expr {$x - $py}] [expr {$y + $px}]]}
-    }
+    return [list [expr {$x - $py}] [expr {$y + $px}]]
 }
 
 # TILE COORDINATES
@@ -260,7 +262,7 @@ for {set k 0} {$k < 5} {incr k} {
     set ::side [lindex $tile_side $k]
     set ::edge [expr {$side > 0 ? $right_edge : $left_edge}]
     set phase [lindex $order $k]
-    lassign [transform 270 $ring_x $ring_y $tap($phase)] xt yt
+    lassign [turn $ring_x $ring_y $tap($phase)] xt yt
     set pin [tpin v $u_shifter [expr {[lindex $tile_base $k] + $gap + $shifter_top}] $shifter(in)]
     set xi [gx [x $pin]]
     set yi [y $pin]
@@ -335,9 +337,7 @@ for {set k 0} {$k < 5} {incr k} {
     # SAMPLER OUTPUT AND RING CLOCK
     # Up to metal5 and out at the tile's outer edge
     lassign [tpin 0 $u_sampler $sampler_y $sampler(q)] uq yq
-    via2_wide [gx $uq] $yq
-    via 3 [gx $uq] $yq
-    pad metal4 [gx $uq] $yq 0.4 0.4
+    stack_from_metal2 [gx $uq] $yq
     via 4 [gx $uq] $yq
     set port_x [gx $u_port]
     horizontal metal5 $yq [gx $uq] $port_x
@@ -431,7 +431,7 @@ rect metal2 [tcl::mathfunc::min {*}$vdd_ends] [expr {$top - 0.5}] [tcl::mathfunc
 set ring_lower $ring_y
 set left_bus [expr {$left_edge + $ring_gap + $bus_width / 2.0}]
 set right_bus [expr {$right_edge - $ring_gap - $bus_width / 2.0}]
-lassign [transform 270 $ring_x $ring_y $ring(vring)] xr yr
+lassign [turn $ring_x $ring_y $ring(vring)] xr yr
 via 1 $xr $yr
 horizontal metal2 $yr $left_bus $xr
 rect metal2 [expr {$left_bus - $bus_width / 2.0}] [expr {$strap_y - 0.4}] [expr {$right_bus + $bus_width / 2.0}] [expr {$strap_y + 0.4}]
@@ -440,7 +440,7 @@ set ring_far [expr {$ring_x - ($ring_top - $ring_bottom)}]
 bus_vias [expr {$ring_far + 1.5}] [expr {$ring_x - 1.5}] [expr {$ring_lower + 0.05}] [expr {$ring_lower + 0.45}]
 rect metal2 [expr {$ring_far + 1.5}] $bottom [expr {$ring_x - 1.5}] [expr {$ring_lower + 0.45}]
 
-lassign [transform 270 $ring_x $ring_y $ring(well)] xw yw
+lassign [turn $ring_x $ring_y $ring(well)] xw yw
 set yw [expr {$ring_upper - 1.4}]
 via 1 $xw $yw
 pad metal2 $xw $yw 0.4 0.4

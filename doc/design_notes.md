@@ -475,13 +475,13 @@ that adds the model, with the extracted core. Their logs are not kept.
   the vertical legs 0.6 um apart neighbouring phases coupled by 1.4 to 2.0 fF, and core_ring
   read 59.5 MHz at tt; on Metal5 2 um apart it read 69.7 MHz at tt and 50.3 at ss against the
   60 MHz row, with 4.4 to 5.3 fF on each phase net (`signoff sim signoff/core.toml core_ring` on
-  drafts after ed73bb3). Three tiles right of the ring and two mirrored on its left let no wire
+  drafts after ed73bb3, extracted). Three tiles right of the ring and two mirrored on its left let no wire
   fan out over more than one tile. The core reads 86.1, 63.1 and 117.2 MHz at tt, ss and ff,
   2.6 to 2.7 fF on p1 to p4 and 3.5 fF on p0, where the old floorplan gave 88.1, 64.8 and 119.3
   MHz and 2.3 to 3.2 fF. Each output net carries 2.7 to 3.3 fF against 5.1 to 6.2 (same bench on
-  the tree of d89857d, net totals of the extraction).
+  the tree of d89857d, extracted, net totals of the extraction).
 - **Input current ten times higher with the tile floorplan.** input_current read 0.82, 0.59 and
-  1.01 nA at tt, ss and ff at 85 C (whole spec run on the tree of 7e941c8), against 0.072, 0.050
+  1.01 nA at tt, ss and ff at 85 C (whole spec run on the tree of 7e941c8, extracted core), against 0.072, 0.050
   and 0.099 nA before, and the current flowed out of the well. The same bench with the new
   shifter alone read 0.068 nA at tt and with the new sampler alone 0.056 nA. The well's port ran
   on Metal3 down across the Metal4 clock strap under the column, 34 aF of coupling. The bench
@@ -489,14 +489,14 @@ that adds the model, with the extracted core. Their logs are not kept.
   periods, so one clock edge's charge (34 aF times 1.2 V) over about 50 ns read as 0.8 nA.
   Removing the phases' coupling to the well changed nothing. The port now leaves over the ring's
   upper end, clear of the clock, and the bench reads 0.044 nA at tt (`signoff sim
-  signoff/viswell.toml leakage --corner tt` on the tree of b1e54a5).
+  signoff/viswell.toml leakage --corner tt` on the tree of b1e54a5, extracted core).
 - **Folded ring too slow for the core.** The ring's p4 to p0 feedback wire gives p0 1.77 fF in
   the ring's own extraction against 0.95 fF on the others. A ring with its stages in the order 0,
   4, 1, 3, 2 and every link on its own Metal3 track brought the phases to 1.48 to 1.84 fF and
   the spread of the rising intervals at the shifters' outputs from 132 to 83 ps at tt, but it
   raised the mean by 0.5 fF and cut ring_frequency to 63.2 MHz at ss, and core_ring to 60.7 MHz at
   ss with the old floorplan (`signoff run signoff/ring.toml` and `signoff sim signoff/core.toml
-  core_ring` on a branch after ed73bb3). With the tile floorplan's own 2% it would miss the 60
+  core_ring` on a branch after ed73bb3, extracted). With the tile floorplan's own 2% it would miss the 60
   MHz row at ss. A first draft on Metal2 tracks 0.45 um apart coupled each stage's input to its
   output and read 58.7 MHz at ss on the ring alone. The linear ring stays, and p0 keeps its 0.8 fF
   of extra wire (pending, phase_spread).
