@@ -38,7 +38,7 @@ synthesised from `rtl/` by the kit's stock OpenROAD flow.
 | rst_n | in | asynchronous reset of the logic, active low |
 | word[17:0] | out | transitions per 100 us, one word every 1000 clocks |
 | word_valid | out | high for one clk cycle with each new word |
-| count[11:0], valid | out | transitions in each sample, from the fourth clock after reset |
+| count[11:0], valid | out | transitions in each sample, from the sixth rising clk edge after rst_n rises, while valid is high |
 
 ## Operating conditions
 
@@ -80,9 +80,9 @@ tables. The runs are listed below the table.
 | word at 0.55 V | 77,675 | 103,352 | 137,476 | codes | model | C |
 | word at 1.1 V | 50,821 | 71,802 | 100,616 | codes | model | C |
 | smallest gain over the range | 41.6 | 48.2 | 55.8 | codes/mV | model | C |
-| INL after two-point trim | 2.76 | 3.00 | 3.24 | % FS | model | C, D |
-| error after trim at 0.55 V | -1.87 | -1.66 | -1.50 | % FS | model | D |
-| error after trim at 1.1 V | -1.40 | -1.32 | -1.23 | % FS | model | D |
+| INL after two-point trim, trimmed at each corner | 2.76 | 3.00 | 3.24 | % FS | model | C, D |
+| error after trim at 0.55 V, trimmed at each corner | -1.87 | -1.66 | -1.50 | % FS | model | D |
+| error after trim at 1.1 V, trimmed at each corner | -1.40 | -1.32 | -1.23 | % FS | model | D |
 | code noise at DC, estimate | 4.72 | 5.40 | 7.46 | LSB12 | model | C |
 | model against core, mean count at 0.55, 0.8, 1.1 V | | | 0.44 | % | model, extracted | C |
 | conversion error, mean count against the ring | | 0.005 | 0.009 | % | extracted | H |
@@ -147,7 +147,10 @@ estimated as
 Offset and gain are zero at the trim points by construction. What remains is the bow of the
 square-root body-effect law: the error is largest near 0.813 V, 3.00% of full scale at tt
 (16.5 mV), and turns negative outside the trim points, -1.66% at 0.55 V and -1.32% at 1.1 V.
-A polynomial correction of the square-root law is planned in the logic.
+A trim holds only at the temperature, supply and vref where it was taken, and the table's rows
+after trim are each trimmed at their own corner. A trim taken at 27 C does not hold at 85 C or
+-20 C, where the word moves by more than the bow that remains after trim. A polynomial
+correction of the square-root law is planned in the logic.
 
 ![INL after trim](img/inl.png)
 
@@ -175,7 +178,11 @@ injected at the OTA's feedback gate. It crosses near 2 MHz with 70.7 degrees of 
 | worst hold slack, slow and fast corners, 5% derate | 0.101 ns | flow, run F |
 | power, typical corner | 744 uW | flow, run F |
 
-The counter's clock is constrained at 250 MHz and the sample clock at 10 MHz. The power is a
+The counter's clock is constrained at 250 MHz and the sample clock at 10 MHz. The registers that
+capture the counter and H (its copy taken on the falling ring_clk edge) must be clocked no later
+than the samplers' clock plus the counter clock's delay cell (about 0.35 ns at tt), because a
+later capture can read a count one ring cycle high and the next one low. The flow's constraints
+ignore clock latency on the ring_clk to clk crossing and do not check this. The power is a
 vectorless estimate of OpenSTA at the typical corner, with ring_clk at 111 MHz, the phase
 samples toggling at 5 MHz and reset held released, the other nets' activity propagated from
 them, and no simulation stands behind it. Sequential cells take 43% of it, the clock trees 30% and combinational logic 28%. It is
