@@ -38,7 +38,7 @@ synthesised from `rtl/` by the kit's stock OpenROAD flow.
 | rst_n | in | asynchronous reset of the logic, active low |
 | word[17:0] | out | transitions per 100 us, one word every 1000 clocks |
 | word_valid | out | high for one clk cycle with each new word |
-| count[11:0], valid | out | transitions in each sample, from the sixth rising clk edge after rst_n rises, while valid is high |
+| count[11:0], valid | out | transitions in each sample, from the sixth rising clk edge after rst_n rises, while valid is high (logic bench, run H) |
 
 ## Operating conditions
 
@@ -180,9 +180,10 @@ injected at the OTA's feedback gate. It crosses near 2 MHz with 70.7 degrees of 
 
 The counter's clock is constrained at 250 MHz and the sample clock at 10 MHz. The registers that
 capture the counter and H (its copy taken on the falling ring_clk edge) must be clocked no later
-than the samplers' clock plus the counter clock's delay cell (about 0.35 ns at tt), because a
-later capture can read a count one ring cycle high and the next one low. The flow's constraints
-ignore clock latency on the ring_clk to clk crossing and do not check this. The power is a
+than the samplers' clock plus the counter clock's delay cell (about 0.35 ns at light load in the
+kit's typical Liberty), because a later capture can read a count one ring cycle high and the
+next one low. The flow's constraints ignore clock latency on the ring_clk to clk crossing and do
+not check this. The power is a
 vectorless estimate of OpenSTA at the typical corner, with ring_clk at 111 MHz, the phase
 samples toggling at 5 MHz and reset held released, the other nets' activity propagated from
 them, and no simulation stands behind it. Sequential cells take 43% of it, the clock trees 30% and combinational logic 28%. It is
